@@ -1,0 +1,137 @@
+"""Bit densities, clock sampling and supply averages for baudwake transient records."""
+
+import numpy as np
+
+FULL_SCALE_V = 0.8
+DENSITY_CLOCKS = 256
+
+
+class RecordError(ValueError):
+    """A record that is missing, garbled or too short to give the asked figure."""
+
+
+def triangular_weights(count=DENSITY_CLOCKS):
+    if count < 2 or count % 2:
+        raise RecordError(f"triangular window needs an even length of at least 2, got {count}")
+    half = np.arange(1, count // 2 + 1, dtype=float)
+    return np.concatenate([half, half[::-1]])
+
+
+def density(bits, count=DENSITY_CLOCKS):
+    """Bipolar triangular-weighted density of the first `count` bits: +1 all ones, -1 all zeros."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < count:
+        raise RecordError(f"density needs {count} bits, got {bits.size}")
+    if not np.isin(bits[:count], (0, 1)).all():
+        raise RecordError("bits must be 0 or 1")
+    weights = triangular_weights(count)
+    return float(np.dot(weights, 2.0 * bits[:count] - 1.0) / weights.sum())
+
+
+def dc_error_pct(results, full_scale=FULL_SCALE_V):
+    """Worst 100*|D - vin/FS| over (vin, density) pairs."""
+    if not results:
+        raise RecordError("no densities to compare")
+    return max(100.0 * abs(d - vin / full_scale) for vin, d in results)
+
+
+def settle_error_pct(bits, count=DENSITY_CLOCKS):
+    """100*|D of the first `count` bits - D of the next `count` bits|."""
+    bits = np.asarray(bits)
+    if len(bits) < 2 * count:
+        raise RecordError(f"settling needs {2 * count} bits after ready, got {len(bits)}")
+    return 100.0 * abs(density(bits[:count], count) - density(bits[count:2 * count], count))
+
+
+# RECORDS
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors (time and value pairs) into a dict of arrays."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: not a number row: {line[:60]!r}") from error
+        if len(values) != 2 * len(names):
+            raise RecordError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise RecordError(f"{path}: fewer than two time points")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time is not monotonic")
+    record = {"time": time}
+    for index, name in enumerate(names):
+        record[name] = table[:, 2 * index + 1]
+    return record
+
+
+def crossing_time(time, value, level, after=0.0, rising=True):
+    """First time after `after` that `value` crosses `level` in the given direction (linear interpolation)."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    above = value > level
+    edges = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    for index in edges:
+        t0, t1 = time[index], time[index + 1]
+        if t1 <= after:
+            continue
+        v0, v1 = value[index], value[index + 1]
+        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if crossing >= after:
+            return float(crossing)
+    raise RecordError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def sample_logic(time, value, instants, vdd, margin=0.2):
+    """Logic levels at `instants`; a level between margin*vdd and (1-margin)*vdd is undecided and an error."""
+    time = np.asarray(time)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise RecordError("sample instants lie outside the record")
+    levels = np.interp(instants, time, value)
+    undecided = (levels > margin * vdd) & (levels < (1 - margin) * vdd)
+    if undecided.any():
+        first = instants[np.argmax(undecided)]
+        raise RecordError(f"logic level undecided at {first:.4g} s ({levels[np.argmax(undecided)]:.3f} V)")
+    return (levels > vdd / 2).astype(int)
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop] (trapezoidal)."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise RecordError(f"average window {start:.4g}..{stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def valid_bits(record, vdd, first_edge, period, guard=2e-9):
+    """Bits of dout at each rising clock edge after ready, sampled `guard` before the edge.
+
+    Returns (ready time, bits). dout changes on the falling edge, ready just after a rising edge, so
+    both are stable at the sample instants.
+    """
+    time = record["time"]
+    edges = first_edge + period * np.arange(int((time[-1] - first_edge) / period) + 1)
+    instants = edges[(edges - guard > time[0]) & (edges <= time[-1])] - guard
+    ready = sample_logic(time, record["ready"], instants, vdd)
+    if not ready.any():
+        raise RecordError("ready never rose")
+    start = int(np.argmax(ready))
+    if not ready[start:].all():
+        raise RecordError("ready fell after it rose")
+    ready_time = crossing_time(time, record["ready"], vdd / 2)
+    return ready_time, sample_logic(time, record["dout"], instants[start:], vdd)

@@ -1,0 +1,158 @@
+bias start-up from enable and from a supply ramp
+
+* EN STEP (pd falls at 5 us, supply steady)
+Vsa vdda 0 {vdd}
+Vba vdda vdd_ba 0
+Vpda pda_s 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+Vpdba pdba_s 0 pwl(0 0 5u 0 5.001u {vdd})
+Rpda pda_s pda 50
+Rpdba pdba_s pdba 50
+Xba vdd_ba 0 pda pdba ib1a ib2a id1a id2a vcma oka bias
+Vib1a ib1a ib1a_l 0
+Vib2a ib2a ib2a_l 0
+Vid1a id1a id1a_l 0
+Vid2a id2a id2a_l 0
+XLB1a ib1a_l ib1a_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLB2a ib2a_l ib2a_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xd1a vdda 0 pda pdba id1a_l qa qba o1pa o1na dac1
+Xd2a vdda 0 pda pdba id2a_l qa qba o2pa o2na dac2
+Cvcma vcma 0 10p
+Vqa qa_s 0 {vdd}
+Vqba qba_s 0 0
+Rqa qa_s qa 50
+Rqba qba_s qba 50
+Vo1pa o1pa 0 {vdd/2}
+Vo1na o1na 0 {vdd/2}
+Vo2pa o2pa 0 {vdd/2}
+Vo2na o2na 0 {vdd/2}
+
+* SUPPLY RAMP (0 to vdd in 10 us, en high)
+Vsb vddb 0 pwl(0 0 10u {vdd})
+Vbb vddb vdd_bb 0
+Vpdb pdb_s 0 0
+Vpdbb pdbb_s 0 pwl(0 0 10u {vdd})
+Rpdb pdb_s pdb 50
+Rpdbb pdbb_s pdbb 50
+Xbb vdd_bb 0 pdb pdbb ib1b ib2b id1b id2b vcmb okb bias
+Vib1b ib1b ib1b_l 0
+Vib2b ib2b ib2b_l 0
+Vid1b id1b id1b_l 0
+Vid2b id2b id2b_l 0
+XLB1b ib1b_l ib1b_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLB2b ib2b_l ib2b_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xd1b vddb 0 pdb pdbb id1b_l qb qbb o1b o1b dac1
+Xd2b vddb 0 pdb pdbb id2b_l qb qbb o2b o2b dac2
+Cvcmb vcmb 0 10p
+Vqb qb_s 0 pwl(0 0 10u {vdd})
+Vqbb qbb_s 0 0
+Rqb qb_s qb 50
+Rqbb qbb_s qbb 50
+Eo1b o1b 0 vddb 0 0.5
+Eo2b o2b 0 vddb 0 0.5
+
+* R1 COPY (4 x res_high_po_0p69 L=52, 0.4 V across it)
+Vr1p r1p 0 {vdd/2+0.2}
+Vr1n r1n 0 {vdd/2-0.2}
+XR1a r1p r1a 0 sky130_fd_pr__res_high_po_0p69 L=52
+XR1b r1a r1b 0 sky130_fd_pr__res_high_po_0p69 L=52
+XR1c r1b r1c 0 sky130_fd_pr__res_high_po_0p69 L=52
+XR1d r1c r1n 0 sky130_fd_pr__res_high_po_0p69 L=52
+
+.control
+set num_threads=1
+option method=gear
+save vdda vddb i(vo1pa) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb)
+tran 5n 30u 0 20n
+
+* SETTLED VALUES
+meas tran vddv avg v(vdda) from=0 to=1u > /dev/null
+meas tran ib1 avg i(vib1a) from=26u to=30u > /dev/null
+meas tran ib2 avg i(vib2a) from=26u to=30u > /dev/null
+meas tran id1 avg i(vid1a) from=26u to=30u > /dev/null
+meas tran id2 avg i(vid2a) from=26u to=30u > /dev/null
+meas tran idd avg i(vba) from=26u to=30u > /dev/null
+meas tran ipd avg i(vba) from=2u to=4.9u > /dev/null
+meas tran ir1 avg i(vr1n) from=26u to=30u > /dev/null
+meas tran ib1r avg i(vib1b) from=26u to=30u > /dev/null
+meas tran id1r avg i(vid1b) from=26u to=30u > /dev/null
+meas tran id2r avg i(vid2b) from=26u to=30u > /dev/null
+meas tran o1p avg i(vo1pa) from=26u to=30u > /dev/null
+
+* START-UP: LAST TIME OUTSIDE 5 % OF THE SETTLED CURRENT
+let t_ib_en = vecmax(time*(abs(i(vib1a)-ib1) gt 0.05*ib1))
+let t_id1_en = vecmax(time*(abs(i(vid1a)-id1) gt 0.05*id1))
+let t_id2_en = vecmax(time*(abs(i(vid2a)-id2) gt 0.05*id2))
+let t_ib_ramp = vecmax(time*(abs(i(vib1b)-ib1r) gt 0.05*ib1r))
+let t_id1_ramp = vecmax(time*(abs(i(vid1b)-id1r) gt 0.05*id1r))
+let t_id2_ramp = vecmax(time*(abs(i(vid2b)-id2r) gt 0.05*id2r))
+let en = t_ib_en
+if t_id1_en > en
+  let en = t_id1_en
+end
+if t_id2_en > en
+  let en = t_id2_en
+end
+let en = en - 5u
+let ramp = t_ib_ramp
+if t_id1_ramp > ramp
+  let ramp = t_id1_ramp
+end
+if t_id2_ramp > ramp
+  let ramp = t_id2_ramp
+end
+let ramp = ramp - 10u
+if ramp < 0
+  let ramp = 0
+end
+let worst = en
+if ramp > en
+  let worst = ramp
+end
+
+* DAC1 ON THE REAL BIAS: LAST TIME OUTSIDE 0.5 %, WHICH ALSO CATCHES A STEP WHEN ITS GATE FILTER OPENS
+let t_dac1 = vecmax(time*(abs(i(vo1pa)-o1p) gt 0.005*abs(o1p)))
+
+* BIAS_OK
+let half = 0.5*vddv
+meas tran t_ok_en when v(oka)=$&half rise=1 from=5u > /dev/null
+meas tran t_ok_ramp when v(okb)=$&half rise=last > /dev/null
+meas tran vdd_ok find v(vddb) at=$&t_ok_ramp > /dev/null
+meas tran t_low when v(vddb)=1.2 > /dev/null
+meas tran ok_low max v(okb) from=0 to=$&t_low > /dev/null
+let okramp = t_ok_ramp - 10u
+if okramp < 0
+  let okramp = 0
+end
+let r1 = 0.4/ir1
+
+* FIGURES
+let start_us = worst*1e6
+let start_en_us = en*1e6
+let start_ramp_us = ramp*1e6
+let bias_ok_en_us = (t_ok_en-5u)*1e6
+let bias_ok_ramp_us = okramp*1e6
+let dac1_settle_bias_us = (t_dac1-5u)*1e6
+let ib_ua = ib1*1e6
+let ib2_ua = ib2*1e6
+let idac1_ua = id1*1e6
+let idac2_ua = id2*1e6
+let i1r1_v = id1*r1
+let ibias_ua = idd*1e6
+let ipd_bias_ua = ipd*1e6
+echo "start_us = $&start_us"
+echo "start_en_us = $&start_en_us"
+echo "start_ramp_us = $&start_ramp_us"
+echo "bias_ok_en_us = $&bias_ok_en_us"
+echo "bias_ok_ramp_us = $&bias_ok_ramp_us"
+echo "dac1_settle_bias_us = $&dac1_settle_bias_us"
+echo "ib_ua = $&ib_ua"
+echo "ib2_ua = $&ib2_ua"
+echo "idac1_ua = $&idac1_ua"
+echo "idac2_ua = $&idac2_ua"
+echo "i1r1_v = $&i1r1_v"
+echo "ibias_ua = $&ibias_ua"
+echo "ipd_bias_ua = $&ipd_bias_ua"
+echo "vdd_ok_v = $&vdd_ok"
+echo "ok_low_max_v = $&ok_low"
+.endc
+.end

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Whole modulator on transistors at -0.4, 0 and +0.4 V: DC density error and converting supply current."""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from analysis.bitstream import (DENSITY_CLOCKS, RecordError, average, dc_error_pct, density,
+                                read_wrdata, valid_bits)
+
+INPUTS_V = (-0.4, 0.0, 0.4)
+PERIOD = 195.3125e-9
+FIRST_EDGE = 20.5e-9
+ENABLE = 1e-6
+# ready is due 92 clocks after en, then 256 bits are averaged
+STOP = ENABLE + 360 * PERIOD
+
+DECK = """baudwake modulator at vin = {vin} V
+.include {header}
+.include {netlist}
+.param vin={vin} t_period={period} t_clk={first_edge_start} t_en={enable} vdd_en={{vdd}}
+Vdd vdd 0 {{vdd}}
+.include {root}/blocks/int1.spice
+.include {root}/blocks/int2.spice
+.include {root}/blocks/baudwake.spice
+.include {root}/benches/driver.spice
+Xdut vdd 0 inp inn vcm clk en dout ready baudwake
+Cdout dout 0 20f
+Cready ready 0 20f
+
+* The default charge tolerance (10 fC) exceeds the charge on the standard cells' inner nodes, so
+* the step control passes over them and the counter's flops race at the clock edges. 0.1 fC fixes it.
+.option chgtol=1e-16
+
+.control
+set num_threads=1
+save v(en) v(ready) v(dout) vdd#branch
+tran 10n {stop}
+wrdata top.txt v(en) v(ready) v(dout) vdd#branch
+.endc
+.end
+"""
+
+
+def run_name(vin):
+    return "vin_" + f"{vin:+.1f}".replace("+", "p").replace("-", "m").replace(".", "p")
+
+
+def environment():
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise RecordError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in needed}
+
+
+def start(env, vin):
+    folder = os.path.join(env["SIGNOFF_DIR"], run_name(vin))
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(DECK.format(vin=vin, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                 root=os.getcwd(), period=PERIOD, first_edge_start=FIRST_EDGE - 0.5e-9,
+                                 enable=ENABLE, stop=STOP))
+    log = open(os.path.join(folder, "run.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, process, log
+
+
+def measure(folder, vdd):
+    record = read_wrdata(os.path.join(folder, "top.txt"), ["en", "ready", "dout", "idd"])
+    if record["time"][-1] < 0.999 * STOP:
+        raise RecordError(f"{folder}: transient stopped at {record['time'][-1]:.4g} s")
+    ready_time, bits = valid_bits(record, vdd, FIRST_EDGE, PERIOD)
+    window = (ready_time, ready_time + DENSITY_CLOCKS * PERIOD)
+    supply = -average(record["time"], record["idd"], *window)
+    return density(bits), supply
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    runs = [(vin, *start(env, vin)) for vin in INPUTS_V]
+    failed = []
+    for vin, folder, process, log in runs:
+        if process.wait() != 0:
+            failed.append(f"ngspice exited {process.returncode} at vin = {vin} V (see {folder}/run.log)")
+        log.close()
+    if failed:
+        raise RecordError("; ".join(failed))
+
+    results, supplies = [], []
+    for vin, folder, _, _ in runs:
+        value, supply = measure(folder, vdd)
+        results.append((vin, value))
+        supplies.append(supply)
+        print(f"density_{run_name(vin)[4:]} = {value:.5f}")
+    print(f"dc_err_pct = {dc_error_pct(results):.4f}")
+    print(f"idd_ma = {1e3 * max(supplies):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"mod: {error}")

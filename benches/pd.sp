@@ -1,0 +1,24 @@
+baudwake power-down current, en low, clock running
+.param vin=0 t_period=195.3125n t_clk=20n t_en=1 vdd_en=0
+Vdd vdd 0 {vdd}
+.include $ROOT/blocks/int1.spice
+.include $ROOT/blocks/int2.spice
+.include $ROOT/blocks/baudwake.spice
+.include $ROOT/benches/driver.spice
+Xdut vdd 0 inp inn vcm clk en dout ready baudwake
+Cdout dout 0 20f
+Cready ready 0 20f
+
+* The default charge tolerance (10 fC) exceeds the charge on the standard cells' inner nodes, so
+* the step control passes over them and the counter's flops race at the clock edges. 0.1 fC fixes it.
+.option chgtol=1e-16
+
+.control
+set num_threads=1
+save vdd#branch v(ready)
+tran 10n 20u
+meas tran ipd avg vdd#branch from=10u to=20u > /dev/null
+let ipd_ua = -1e6*ipd
+print ipd_ua
+.endc
+.end

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work, by hand calculation and by stepping the loop equations,
+and the fixes below were folded into it. A second reading of the plan added the cases R1 to R5.
+Each row names the test or run that covers it. "Open" means that the covering part is not built yet,
+and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Read as -v(out)/v(sum1), C1's feedforward inflates the first OTA's loaded crossover
+       (a 26 MHz loop reads 42 MHz), so a slow OTA passes and a good one can fail its margin.
+     - serious
+     - g and sum are separate ports of int1 and int2, joined at the top. A Tian probe in the join
+       measures crossover and margin in place. The common-mode margin comes from a CM step.
+     - int1_ac and int2_ac benches, rows ugf1, pm1, pm1_cm, pm2, pm2_cm at tt, ss_cold, ff_hot
+   * - 2
+     - PMOS halves at 0.4% and the pair at 1.5 mV give 3 sigma of 9.4 to 9.7 mV at -40 C against 8 mV.
+     - serious
+     - Sigma budget of 2.2 mV at -40 C: PMOS halves of at least 230 um^2, an LVT pair of at least
+       45 um^2 each, long first-stage loads, every matched device its own instance.
+     - offset bench, row offset, 30 fixed-seed samples at ss_cold, -40 and 125 C
+   * - 3
+     - DAC-source flicker was missing from the noise budget and is as large as the thermal part.
+     - serious
+     - DAC sources of L 16 um or more, degenerated, with RC-filtered gates. The in-band noise of
+       int1, thermal and flicker of R1, DAC1 and OTA1, is taken from .noise.
+     - ``make noise`` (bench noise_int1 at tt): 20.4 uV rms from 1 Hz to 20 kHz, DAC1 17.2 uV,
+       recorded in runs/noise_int1_tt.txt. The model's use of it and the other corners are open
+       (model).
+   * - 4
+     - The real 1-bit loop's quantization noise is about 84 dB, not 88 dB, so the SNDR margin is
+       about 2 dB and the stretch cannot be met.
+     - moderate
+     - Budget 84 dB, DAC currents as V/R with R1's resistor type, -6 dBFS of each corner's own full
+       scale. The stretch is expected to stay unmet.
+     - Open: rows sndr and sndr_stretch come with the model.
+   * - 5
+     - Top-level transients cost 1.5 s a clock, so the plan's benches overran 30 minutes of CI.
+     - serious
+     - One command bench (mod) runs three top-level transients in parallel. Faults aim at short
+       benches. Each bench's time limit comes from a timed run.
+     - CI wall time per bench and in total, recorded in runs/ci_times.md and the README
+   * - 6
+     - The sequencer has no power-on reset, so a supply ramp with en high can leave ready asserted.
+     - serious
+     - bias gives seq a bias_ok flag. rst_int and ready are forced safe while en or bias_ok is low,
+       and the counter restarts if bias_ok is low above N1.
+     - bias bench (bias_ok on a supply ramp at every corner). The Icarus case with en high from
+       time zero is open (seq_reset).
+   * - 7
+     - With R1*C1 = 2T the first integrator swings about twice the planned range and clips at slow
+       and cold.
+     - moderate
+     - R1*C1 = 4T (C1 about 8 pF), I2 0.75 uA and C2 about 1.5 pF to keep k2/k1 = 1.5.
+     - Open: the -6 dBFS transistor run at the passives-against-transistors crossing comes with the
+       corner crossings.
+   * - 8
+     - Clocking every flop in power-down costs about 2 uA at 5.12 MHz and misses the 2 uA stretch.
+     - moderate
+     - Only the en synchronizer is clocked in power-down. An ICG on the synchronized en clocks the
+       rest.
+     - pd bench, rows pd_current and pd_stretch at ff_hot
+   * - R1
+     - The DAC edges follow the StrongArm's input-dependent regeneration time. A spread of 0.1 ns
+       alone limits SNDR to about 74 dB, and no DC row sees it.
+     - serious
+     - The comparator's q and qb come from a register clocked by a fixed delay after clk (4.7 to
+       9.4 ns over corners), and both DACs take them. The remaining spread is under 1 ps.
+     - cmp bench, rows cmp_edge_spread and cmp_resolve at tt, ss_cold, ff_hot. Handing the measured
+       delay to the model is open (model).
+   * - R2
+     - The SNDR budget leaves out OTA1's noise, its flicker included, and the model would not see it.
+     - serious
+     - The noise run of int1 takes R1, DAC1, OTA1 and the bias, thermal and flicker, from 1 Hz to
+       20 kHz. OTA1 contributes 5.8 uV rms (the plan had 2.8 uV, thermal only).
+     - ``make noise``, recorded in runs/noise_int1_tt.txt. Adding it to the model is open (model).
+   * - R3
+     - ready came a number of clocks after bias_ok, not after en, so its count moved with the bias
+       start-up time.
+     - serious
+     - The counter runs from the synchronized en. N1 = 58 and N2 = 90 cover a 5 us start-up. The
+       count waits at N1 only if bias_ok is later than that.
+     - seq_check bench, row ready_count (92 clocks with bias_ok 2 us after en), and the wake bench
+   * - R4
+     - The in-amp's common mode follows vcm, which is off in power-down and slow under load, so it
+       could arrive after ready.
+     - moderate
+     - The largest vcm load is 10 pF. The wake bench derives the input common mode from the loaded
+       vcm and reads vcm when ready rises.
+     - wake bench, row vcm_at_ready at tt, ss_cold, ff_hot
+   * - R5
+     - A sequencer that clears rst_int in power-down opens the capacitor shorts that power-down needs.
+     - serious
+     - rst_int is set asynchronously while en or bias_ok is low.
+     - seq_check bench, row rst_int_in_pd at tt, ss_cold, ff_hot

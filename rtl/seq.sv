@@ -1,0 +1,105 @@
+// Wake-up sequencer: enable synchronizer, reset release, ready and the comparator clock.
+module seq #(
+    parameter int N1 = 58,  // last count with the integrators shorted
+    parameter int N2 = 90   // count at which ready rises
+) (
+    input  logic clk,
+    input  logic en,
+    input  logic bias_ok,
+    input  logic q,
+    output logic pd,
+    output logic pdb,
+    output logic rst_int,
+    output logic clk_cmp,
+    output logic dout,
+    output logic ready
+);
+
+    if (!(0 < N1 && N1 < N2 && N2 < 128)) begin : g_bad_counts
+        $error("seq needs 0 < N1 < N2 < 128");
+    end
+
+    // POWER-DOWN LINES
+    sky130_fd_sc_hd__inv_4 pd_driver (.A(en), .Y(pd));
+    sky130_fd_sc_hd__buf_4 pdb_driver (.A(en), .X(pdb));
+
+    // ENABLE SYNCHRONIZER
+    // These two flops are the only logic clocked in power-down.
+    logic en_meta, en_sync;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            en_sync <= en_meta;
+        end
+    end
+
+    // RUN CLOCK
+    logic run_clk;
+
+    sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(clk), .GATE(en_sync), .GCLK(run_clk));
+
+    // BIAS_OK SYNCHRONIZER
+    logic hold_n;  // low while en or bias_ok is low
+    logic bias_meta, bias_good;
+
+    assign hold_n = en & bias_ok;
+
+    always_ff @(posedge run_clk or negedge hold_n) begin
+        if (!hold_n) begin
+            bias_meta <= 1'b0;
+            bias_good <= 1'b0;
+        end else begin
+            bias_meta <= 1'b1;
+            bias_good <= bias_meta;
+        end
+    end
+
+    // WAKE-UP COUNTER
+    logic [6:0] count;
+
+    always_ff @(posedge run_clk or negedge en) begin
+        if (!en)
+            count <= '0;
+        else if (!bias_good && count > 7'(N1))
+            count <= '0;
+        else if (!(count == 7'(N2) || (!bias_good && count == 7'(N1))))
+            count <= count + 7'd1;
+    end
+
+    // INTEGRATOR RESET AND READY
+    // Both leave their asynchronous state while their D input equals that state,
+    // so the release of bias_ok against run_clk cannot upset them.
+    always_ff @(posedge run_clk or negedge hold_n) begin
+        if (!hold_n)
+            rst_int <= 1'b1;
+        else
+            rst_int <= !bias_good || count < 7'(N1);
+    end
+
+    always_ff @(posedge run_clk or negedge hold_n) begin
+        if (!hold_n)
+            ready <= 1'b0;
+        else
+            ready <= bias_good && count >= 7'(N2 - 1);
+    end
+
+    // COMPARATOR CLOCK
+    logic run_cmp;
+
+    assign run_cmp = !rst_int;
+
+    sky130_fd_sc_hd__dlclkp_2 cmp_gate (.CLK(run_clk), .GATE(run_cmp), .GCLK(clk_cmp));
+
+    // BITSTREAM
+    always_ff @(negedge run_clk or negedge en) begin
+        if (!en)
+            dout <= 1'b0;
+        else
+            dout <= q;
+    end
+
+endmodule

@@ -1,0 +1,90 @@
+# Design notes
+
+Each failure met while designing the first transistor cut, with its cause and fix. The runs are
+`signoff sim` runs of the named bench at the named corner, schematic level.
+
+## Bias
+
+- **False running state at ss, 125 C.** The DC solution kept the start-up kick on and the bias
+  currents were about 20 times normal, because a W=0.42 L=20 leaker out-drove the sense device. The
+  leaker is now a stack of three W=0.42 L=8 devices gated by the start-up signal, so it also draws
+  nothing once the bias runs.
+- **Start-up latched with the core off on a supply ramp.** The sense node followed vdd through the
+  sense device's junction and overlap capacitance and bias_ok rose at 1.04 V. A 0.05 pF MIM
+  capacitor on the sense node and a narrow LVT sense device fixed it.
+- **bias_ok early at ff_hot.** The core crawled up slowly after the kick with about 20 pF of mirror
+  gate on its PMOS node, and bias_ok rose between 0.9 and 1.15 V. The OTA outputs now have their own
+  diode, and the supply check is held low until the start-up signal falls.
+- **Supply threshold spread.** A threshold set by a standard PMOS Vsg moved from 1.12 to 1.49 V over
+  corners. An NMOS on a 0.69 vdd tap with a PTAT drop moves from 1.38 to 1.49 V.
+- **A weak kick stayed on** and gave I1 R1 of 1.6 to 2.3 V. The kick is now W=1 L=0.5.
+- **Supply sensitivity.** With L=4 mirrors I1 R1 moved 21 %/V. L=8 mirrors bring it to 7 %/V.
+- **Ringing in the bench.** Trapezoidal integration toggled the OTA bias by 5 %. The bias bench runs
+  with gear integration.
+
+## DACs
+
+- **No headroom for the PMOS halves at ss_cold.** pfet_01v8 at L=16 needs 1.47 V of Vsg there. The
+  halves and their bias mirror are pfet_01v8_lvt (1.03 V).
+- **Common-mode error from mirror widths.** W=4 against W=8 NMOS mirrored 3 % low, a 0.23 uA CM
+  error. Every NMOS is now one W=4 L=16 unit with 0.1 V of degeneration, and the error is a few nA.
+- **In-band noise eight times the budget.** With the bias block as reference, DAC1 alone read
+  145 uV rms in band and 1560 nV/rtHz at 1 kHz (dac_noise bench at tt). The idac1 reference noise was
+  copied twice into the steered source, and a gate filter that settles within the wake-up time sits
+  near 1 MHz, far above the band. The NMOS units are now W=8 L=20 with 0.35 V of degeneration, and
+  the gate filter is a long-L PMOS leaker with 2 pF. A bypass switch holds the gate on the diode for
+  the first 7 to 10 us after power-up, opened by a local timer that charges from the reference copy,
+  so it also works on a supply ramp with en high. DAC1 now reads 15.9 uV rms and 137 nV/rtHz.
+- **Step when the filter opens.** The bypass switch dropped 0.8 mV on the gate, a 0.2 % current
+  step. A half-size dummy switch on the complementary gate takes the charge back (under 0.1 mV).
+- **DC error through gmin.** In the operating point any junction from the filtered gate to a rail
+  pulled the gate through the leaker's teraohm resistance. Power-down uses foot switches, and every
+  junction on the gate sits in an n-well tied to iref.
+- **A level-shifted PMOS diode was tried and dropped.** nfet_03v3_nvt has no model in the corner
+  libraries, and an LVT follower's Vgs does not track the PMOS Vsg, so the diode went into triode at
+  ff_hot. The PMOS halves keep 0.1 V of degeneration, which leaves DAC1 at 104 nV/rtHz at 10 kHz
+  against the plan's 90 nV/rtHz.
+
+## OTAs and integrators
+
+- **Standard PMOS loads could not carry the tail.** |Vth| of 1.0 V (1.14 V at ss, -40 C) left the
+  CM loop latched with the outputs at vdd. The OTA uses LVT PMOS throughout.
+- **Low CM margin.** With the CMFB driving the long loads, their 0.6 pF of gate made a pole near
+  19 MHz and 27 deg of CM margin. The CMFB now trims the tail through a small mirror, and the loads
+  sit on a quiet bias.
+- **Gain loss at ff_hot.** The LVT output device's Vth of 0.15 V put the first-stage loads into
+  triode and gain fell to 46 dB. Loads at W/L 56/4, output devices at L=0.8 and sense resistors of
+  340 kOhm a side fixed it.
+- **Output CM up to 67 mV low.** Narrow-width Vth shift and channel-length modulation at the tail
+  spoiled the mirror ratios. Unit-width mirrors and a self-cascoded CMFB diode fixed it.
+- **The OTA did not wake from power-down.** With the outputs pulled to vss the pair was off and the
+  tail-driven CMFB could not act. A start-up detector compares a copy of the CMFB pair current with
+  0.2 uA and pulls the first stage down until the outputs return.
+- **Reset switches nearly open at mid-rail.** Standard devices at ss_cold and 1.62 V dropped 85 mV
+  and oscillated at wake-up. The switches are LVT, W=4.
+- **Leakage in power-down.** LVT output devices leaked 0.7 uA each at ff, 125 C. A standard PMOS
+  supply switch for the output stage brings an integrator to 0.44 uA.
+- **Servo ran away at ff_hot.** The bench servo drove the inputs beyond the rails and read -58 dB.
+  The servo output is limited with tanh.
+
+## Comparator
+
+- **DAC pulses cut short.** The first top-level run at tt read a 4.6 % FS density error, and the
+  plain bit average drifted by 4 % between the two halves of the record. The DAC drive q changed a
+  second time in about one clock in five, 6 ns after clk fell. The retiming element was a latch
+  that stayed open until the delayed clock fell, after the StrongArm had started to precharge, and
+  its keeper could flip the stored bit as it closed. The DAC then carried a pulse that the bit did
+  not show. The latch is now a master-slave register clocked by the delayed clock, so q changes
+  once a clock, 4.7 to 9.4 ns after clk (cmp bench at ff_hot and ss_cold).
+- **Decisions that depended on the time step.** With a fixed 0.1 ns step, a standalone run decided
+  at random on 20 mV inputs, because the StrongArm resolves within 0.3 ns at tt. The comparator's
+  benches use a step of 10 ps or less. The top-level runs use the adaptive step with a lowered
+  charge tolerance.
+
+## Sequencer
+
+- **The counter skipped states in the top-level run.** ready rose 64 clocks after en instead of 92,
+  fell again, and clk_cmp glitched while rst_int was high. The default charge tolerance of ngspice
+  (10 fC) is larger than the charge on the standard cells' inner nodes, so the step control stepped
+  over the flops' internal transitions. Every deck that simulates the sequencer sets
+  chgtol=1e-16, which costs about 40 % more CPU time.
