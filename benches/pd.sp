@@ -9,9 +9,8 @@ Xdut vdd 0 inp inn vcm clk en dout ready baudwake
 Cdout dout 0 20f
 Cready ready 0 20f
 
-* The default charge tolerance (10 fC) exceeds the charge on the standard cells' inner nodes, so
-* the step control passes over them and the counter's flops race at the clock edges. 0.1 fC fixes it.
-.option chgtol=1e-16
+* The default charge tolerance is kept here. With en low every flop but the en synchronizer is held
+* cleared, so the counter cannot race, and 0.1 fC made the run at ff_hot six times slower.
 
 .control
 set num_threads=1

@@ -48,7 +48,9 @@ and the item stands in signoff/pending.
      - serious
      - One command bench (mod) runs three top-level transients in parallel. Faults aim at short
        benches. Each bench's time limit comes from a timed run.
-     - CI wall time per bench and in total, recorded in runs/ci_times.md and the README
+     - CI wall time per bench and in total, recorded in runs/ci_times.md. CI still takes longer
+       than 30 minutes, because the sequencer's cells need a 0.1 fC charge tolerance, and that
+       stands in signoff/pending (ci-time).
    * - 6
      - The sequencer has no power-on reset, so a supply ramp with en high can leave ready asserted.
      - serious
@@ -62,13 +64,14 @@ and the item stands in signoff/pending.
      - moderate
      - R1*C1 = 4T (C1 about 8 pF), I2 0.75 uA and C2 about 1.5 pF to keep k2/k1 = 1.5.
      - Open: the -6 dBFS transistor run at the passives-against-transistors crossing comes with the
-       corner crossings.
+       corner crossings (crossings in signoff/pending).
    * - 8
      - Clocking every flop in power-down costs about 2 uA at 5.12 MHz and misses the 2 uA stretch.
      - moderate
      - Only the en synchronizer is clocked in power-down. An ICG on the synchronized en clocks the
        rest.
-     - pd bench, rows pd_current and pd_stretch at ff_hot
+     - pd bench, rows pd_current (4.25 uA) and pd_stretch at ff_hot. The stretch is unmet and
+       listed (pd-stretch).
    * - R1
      - The DAC edges follow the StrongArm's input-dependent regeneration time. A spread of 0.1 ns
        alone limits SNDR to about 74 dB, and no DC row sees it.

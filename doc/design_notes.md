@@ -69,22 +69,37 @@ Each failure met while designing the first transistor cut, with its cause and fi
 
 ## Comparator
 
+- **Retiming delay moved with the corner.** A starved-inverter delay put q at 9.4, 15.9 and 6.9 ns
+  after clk (tt, ss_cold, ff_hot), over the 10 ns loop-delay budget at ss_cold. A poly resistor of
+  about 100 kOhm into a 60 fF MIM capacitor with short-channel trip inverters gives 6.2, 9.3 and
+  4.7 ns.
 - **DAC pulses cut short.** The first top-level run at tt read a 4.6 % FS density error, and the
   plain bit average drifted by 4 % between the two halves of the record. The DAC drive q changed a
-  second time in about one clock in five, 6 ns after clk fell. The retiming element was a latch
-  that stayed open until the delayed clock fell, after the StrongArm had started to precharge, and
-  its keeper could flip the stored bit as it closed. The DAC then carried a pulse that the bit did
-  not show. The latch is now a master-slave register clocked by the delayed clock, so q changes
-  once a clock, 4.7 to 9.4 ns after clk (cmp bench at ff_hot and ss_cold).
+  second time in about one clock in five, 6 ns after clk fell. The retiming element was a latch that
+  stayed open until the delayed clock fell, after the StrongArm had started to precharge, and the
+  stored bit flipped as it closed. The DAC then carried a pulse that the bit did not show. The latch
+  became a master-slave register on the delayed clock.
+- **The register's keeper flipped the bit.** With static keepers the register still flipped its
+  slave node as the delayed clock fell, from a full 1.8 V to 0.3 V within one time step, with no
+  current in the circuit that could do it. The run ended at -0.81 in place of -0.5 at -0.4 V. A
+  bistable node let the simulator land in its other state across a large step. Both stages are now
+  dynamic, each holding its node for half a clock, and q changes only 5.0 to 6.4 ns after clk in the
+  top-level run.
 - **Decisions that depended on the time step.** With a fixed 0.1 ns step, a standalone run decided
   at random on 20 mV inputs, because the StrongArm resolves within 0.3 ns at tt. The comparator's
-  benches use a step of 10 ps or less. The top-level runs use the adaptive step with a lowered
-  charge tolerance.
+  bench uses a 5 ps step. The top-level runs use the adaptive step with a lowered charge tolerance.
 
 ## Sequencer
+
+- **The kit's cell netlists have no junction areas.** The netlister adds ad, as, pd and ps (0.29 um
+  of diffusion) to every transistor of its copies of the cells, and says so in the generated file.
+- **Yosys scripts do not expand environment variables.** The make rules link the typical Liberty
+  file into build/seq/ before synthesis.
 
 - **The counter skipped states in the top-level run.** ready rose 64 clocks after en instead of 92,
   fell again, and clk_cmp glitched while rst_int was high. The default charge tolerance of ngspice
   (10 fC) is larger than the charge on the standard cells' inner nodes, so the step control stepped
-  over the flops' internal transitions. Every deck that simulates the sequencer sets
-  chgtol=1e-16, which costs about 40 % more CPU time.
+  over the flops' internal transitions. The same netlist counts correctly in Icarus and with a
+  0.05 ns maximum step. The top-level decks set chgtol=1e-16, which costs about 40 % more CPU time.
+  The sequencer's own bench puts breakpoints every 0.2 ns over 1.5 ns of each clock edge instead,
+  which ran clean at four corners.

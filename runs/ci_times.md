@@ -1,0 +1,31 @@
+# CI times
+
+Written from the output of `.ci/run` (its bench table comes from scripts/bench_times.py, which reads
+the modification times of each run's files). The runs are named in the README.
+
+## Run A: `.ci/run` in a fresh clone, commit a055e94, 2026-12-23, 8 cores
+
+| bench | runs | longest run (min) | summed run time (min) |
+|---|---|---|---|
+| bias | 3 | 0.4 | 0.6 |
+| cmp | 3 | 1.5 | 4.4 |
+| int1_ac | 3 | 0.4 | 1.3 |
+| int2_ac | 3 | 0.2 | 0.4 |
+| mod | 9 | 29.1 | 251.9 |
+| offset | 60 | 0.0 | 1.4 |
+| whole CI run | | 49.2 | |
+
+The pd run at ff_hot was stopped by its 20-minute limit, the wake and seq_check benches did not run
+(the sequencer had no schematic view in the configuration), and the fault's pd run was stopped too.
+Both causes are mended since.
+
+## Run B: the rows that run A could not judge, one `signoff run --only spec` per bench, same machine
+
+| bench | runs | longest run (min) |
+|---|---|---|
+| seq_check | 3 | 3.2 |
+| pd | 1 | 12.1 |
+| wake | 3 | 34.9 |
+
+These ran at the same time as each other and as the fault run, up to nine ngspice processes on
+eight cores, so each takes longer than it would alone.
