@@ -103,3 +103,7 @@ Each failure met while designing the first transistor cut, with its cause and fi
   0.05 ns maximum step. The top-level decks set chgtol=1e-16, which costs about 40 % more CPU time.
   The sequencer's own bench puts breakpoints every 0.2 ns over 1.5 ns of each clock edge instead,
   which ran clean at four corners.
+- **The power-down run at ff_hot did not finish in 20 minutes.** With chgtol=1e-16 it ran at about
+  7 s of CPU a clock, about six times slower than the converting runs. Which node held the step
+  small was not traced. With en low every flop but the en synchronizer is held cleared, so the pd
+  bench keeps the default tolerance and took 12 minutes under full load.
