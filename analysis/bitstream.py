@@ -5,6 +5,10 @@ import numpy as np
 FULL_SCALE_V = 0.8
 DENSITY_CLOCKS = 256
 
+# Bench clock: 5.12 MHz, first rising edge half-way up its 1 ns ramp from 20 ns
+CLOCK_PERIOD = 195.3125e-9
+FIRST_EDGE = 20.5e-9
+
 
 class RecordError(ValueError):
     """A record that is missing, garbled or too short to give the asked figure."""

@@ -7,12 +7,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from analysis.bitstream import (DENSITY_CLOCKS, RecordError, average, dc_error_pct, density,
-                                read_wrdata, valid_bits)
+from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, average,
+                                dc_error_pct, density, read_wrdata, valid_bits)
 
 INPUTS_V = (-0.4, 0.0, 0.4)
-PERIOD = 195.3125e-9
-FIRST_EDGE = 20.5e-9
 ENABLE = 1e-6
 # ready is due 92 clocks after en, then 256 bits are averaged
 STOP = ENABLE + 360 * PERIOD

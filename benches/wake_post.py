@@ -8,10 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from analysis.bitstream import RecordError, crossing_time, read_wrdata, settle_error_pct, valid_bits
-
-PERIOD = 195.3125e-9
-FIRST_EDGE = 20.5e-9
+from analysis.bitstream import (CLOCK_PERIOD as PERIOD, FIRST_EDGE, RecordError, crossing_time, read_wrdata,
+                                settle_error_pct, valid_bits)
 
 
 def main():
