@@ -29,3 +29,24 @@ Both causes are mended since.
 
 These ran at the same time as each other and as the fault run, up to nine ngspice processes on
 eight cores, so each takes longer than it would alone.
+
+## Run D: the project's CI on commit d95cf4e, 2026-12-23
+
+The CI that judged the commit submitted at the end of the first session (wall time 2635 s). It
+failed on two configuration faults, both mended in the next commit: vcm_at_ready's 0.552 mV was
+taken as lacking its unit's prefix (the wake bench now lists vcm_err_mv as printed in mV), and the
+pending row for the stretch row sndr_stretch had nothing failing under it (it is now a key with no
+colon). Every other row was met or failed only as a listed pending row.
+
+| bench | runs | longest run (min) | summed run time (min) |
+|---|---|---|---|
+| bias | 3 | 0.3 | 0.4 |
+| cmp | 3 | 1.6 | 4.1 |
+| int1_ac | 3 | 0.3 | 0.9 |
+| int2_ac | 3 | 0.2 | 0.5 |
+| mod | 9 | 32.7 | 288.7 |
+| offset | 60 | 0.0 | 1.2 |
+| pd | 1 | 24.0 | 24.0 |
+| seq_check | 3 | 5.4 | 14.9 |
+| wake | 3 | 43.0 | 127.4 |
+| whole CI run | | 43.9 | |
