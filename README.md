@@ -27,33 +27,34 @@ All figures are from the schematic, simulated in ngspice with the transistors of
 the synthesized sequencer. No block is drawn yet and the real-number model is not built, so no
 figure comes from an extracted layout or from the model. Runs:
 
-- **A**: `signoff run signoff/baudwake.toml` in a fresh clone by `.ci/run`, commit a055e94, 2026-12-23.
-- **B**: `signoff run` of the rows that run A could not judge (its sequencer view and its power-down
-  time-out, both mended since), on the commit that carries this README, 2026-12-23.
+- **E**: `signoff run signoff/baudwake.toml` by `.ci/run` in a fresh clone with an empty HOME,
+  commit bb5853e, 2026-12-23, SIGNOFF OPEN in 46 minutes. Its figures equal those of the two
+  earlier runs recorded in runs/ci_times.md (runs A and B); the project's CI on the commit before
+  (run D) printed the same worst figures.
 - **C**: `make noise` at tt, recorded in runs/noise_int1_tt.txt.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 1.30 | | | A |
-| function, the same at every corner | at most 10 % FS | 1.30 | 0.79 | 0.45 | A |
-| idd, converting supply current | at most 1.3 mA | 0.490 | | | A |
-| ugf1, int1 loop-gain crossover | at least 25 MHz | 41.9 | 48.0 | 37.7 | A |
-| pm1, int1 phase margin | at least 45 deg | 74.4 | 86.5 | 63.8 | A |
-| pm1_cm, int1 common-mode margin | at least 45 deg | 64.5 | 65.8 | 60.4 | A |
-| pm2, int2 phase margin | at least 45 deg | 72.6 | 81.3 | 65.7 | A |
-| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 67.1 | 68.3 | A |
-| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.20 | 1.12 | 1.24 | A |
-| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 4.52 | | A |
-| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | B |
-| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.02 | 0.22 | 0.02 | B |
-| pd_current, power-down supply current | at most 10 uA | | | 4.25 | B |
-| pd_stretch (stretch) | at most 2 uA | | | 4.25 | B |
-| cmp_edge_spread, retimed edge, 1 mV against 300 mV | at most 100 ps | 0.4 | 0.7 | 0.5 | A |
-| cmp_resolve, clk to retimed q at 1 mV | at most 10 ns | 6.24 | 9.34 | 4.71 | A |
-| ready_count, clocks from en to ready | exactly 92 | 92 | 92 | 92 | B |
-| rst_int_in_pd, capacitors shorted in power-down | 1 | 1 | 1 | 1 | B |
-| cmp_clock_in_pd, comparator clock edges in power-down | 0 | 0 | 0 | 0 | B |
-| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 0.42 | 0.35 | 0.55 | B |
+| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 1.30 | | | E |
+| function, the same at every corner | at most 10 % FS | 1.30 | 0.79 | 0.45 | E |
+| idd, converting supply current | at most 1.3 mA | 0.490 | | | E |
+| ugf1, int1 loop-gain crossover | at least 25 MHz | 41.9 | 48.0 | 37.7 | E |
+| pm1, int1 phase margin | at least 45 deg | 74.4 | 86.5 | 63.8 | E |
+| pm1_cm, int1 common-mode margin | at least 45 deg | 64.5 | 65.8 | 60.4 | E |
+| pm2, int2 phase margin | at least 45 deg | 72.6 | 81.3 | 65.7 | E |
+| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 67.1 | 68.3 | E |
+| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.20 | 1.12 | 1.24 | E |
+| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 4.52 | | E |
+| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | E |
+| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.02 | 0.22 | 0.02 | E |
+| pd_current, power-down supply current | at most 10 uA | | | 4.25 | E |
+| pd_stretch (stretch) | at most 2 uA | | | 4.25 | E |
+| cmp_edge_spread, retimed edge, 1 mV against 300 mV | at most 100 ps | 0.4 | 0.7 | 0.5 | E |
+| cmp_resolve, clk to retimed q at 1 mV | at most 10 ns | 6.24 | 9.34 | 4.71 | E |
+| ready_count, clocks from en to ready | exactly 92 | 92 | 92 | 92 | E |
+| rst_int_in_pd, capacitors shorted in power-down | 1 | 1 | 1 | 1 | E |
+| cmp_clock_in_pd, comparator clock edges in power-down | 0 | 0 | 0 | 0 | E |
+| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 0.42 | 0.35 | 0.55 | E |
 | first integrator's input noise, 1 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 20.4 | | | C |
 
 The rows sndr, sndr_stretch, agreement, seq_bench, seq_reset and the three flow rows wait for the

@@ -50,3 +50,22 @@ colon). Every other row was met or failed only as a listed pending row.
 | seq_check | 3 | 5.4 | 14.9 |
 | wake | 3 | 43.0 | 127.4 |
 | whole CI run | | 43.9 | |
+
+## Run E: `.ci/run` in a fresh clone with an empty HOME, commit bb5853e, 2026-12-23, 8 cores
+
+SIGNOFF OPEN: every row met or a listed pending row, the planted fault caught (faults check, 11 s).
+The longest mod and wake runs came to 35.9 and 45.0 minutes, so their limits were raised to 40
+and 50 minutes in the next commit.
+
+| bench | runs | longest run (min) | summed run time (min) |
+|---|---|---|---|
+| bias | 3 | 0.2 | 0.4 |
+| cmp | 3 | 1.5 | 4.2 |
+| int1_ac | 3 | 0.4 | 1.2 |
+| int2_ac | 3 | 0.2 | 0.5 |
+| mod | 9 | 35.9 | 312.5 |
+| offset | 60 | 0.0 | 1.2 |
+| pd | 1 | 24.6 | 24.6 |
+| seq_check | 3 | 5.3 | 14.6 |
+| wake | 3 | 45.0 | 133.2 |
+| whole CI run | | 45.9 | |
