@@ -10,7 +10,8 @@ Cdout dout 0 20f
 Cready ready 0 20f
 
 * The default charge tolerance is kept here. With en low every flop but the en synchronizer is held
-* cleared, so the counter cannot race, and 0.1 fC made the run at ff_hot six times slower.
+* cleared, so the counter cannot race. With 0.1 fC the run at ff_hot cost about 7 s of CPU a clock,
+* about six times the converting runs' cost, and did not finish in 20 minutes.
 
 .control
 set num_threads=1

@@ -106,4 +106,5 @@ Each failure met while designing the first transistor cut, with its cause and fi
 - **The power-down run at ff_hot did not finish in 20 minutes.** With chgtol=1e-16 it ran at about
   7 s of CPU a clock, about six times slower than the converting runs. Which node held the step
   small was not traced. With en low every flop but the en synchronizer is held cleared, so the pd
-  bench keeps the default tolerance and took 12 minutes under full load.
+  bench keeps the default tolerance and took 12 minutes under full load (run B) and 24.0 and 24.6
+  minutes in the whole CI runs D and E (runs/ci_times.md).
