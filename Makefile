@@ -1,12 +1,22 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check mod noise signoff clean
+.PHONY: all build check layout mod noise signoff clean
 
 all: build
 
 build: build/seq.spice
 
 include scripts/seq.mk
+
+# LAYOUT
+# $PYTHON_EXE is the Python that carries the klayout module.
+PYTHON_EXE ?= python3
+
+layout: build/int1.gds
+
+build/int1.gds: layout/int1.py blocks/int1.spice blocks/ota1.spice blocks/dac1.spice
+	mkdir -p build
+	$(PYTHON_EXE) layout/int1.py $@
 
 # TESTS
 check: build
