@@ -1,6 +1,5 @@
 """First integrator int1 (OTA1, DAC1, R1, C1 and reset switches), drawn flat with klayout.db."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -18,7 +17,11 @@ LAYERS = {
     "lvtn": (125, 44), "met1_label": (68, 5), "met1_pin": (68, 16),
 }
 
+# Every pin of a group sits on the grid 0.6 + 1.2 k. The row below a channel is shifted by 0.6,
+# so the straps of the two rows never share a column.
+GRID = 1.2
 TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
 STRAP = 0.3
 
 
@@ -53,7 +56,7 @@ def flatten(subckts, top):
             nets = [netmap.get(n, prefix + n) for n in terms[:-1]]
             name = prefix + words[0]
             if model in subckts:
-                walk(model, name.split("X", 1)[1].lower() + ".", dict(zip(subckts[model]["ports"], nets)))
+                walk(model, name[1:].lower() + ".", dict(zip(subckts[model]["ports"], nets)))
                 continue
             devices[name] = {"model": model, "nets": nets,
                              "params": {k.lower(): float(v) for k, v in params.items()}}
@@ -62,7 +65,42 @@ def flatten(subckts, top):
     return devices
 
 
+def split(devices, name, parts):
+    """Parallel parts of one device; LVS merges them back into the schematic's width."""
+    dev = devices.pop(name)
+    for suffix in "abcd"[:parts]:
+        part = {"model": dev["model"], "nets": list(dev["nets"]), "params": dict(dev["params"])}
+        part["params"]["w"] = snap(dev["params"]["w"] / parts)
+        devices[f"{name}.{suffix}"] = part
+
+
+def lookup(devices, name, rail):
+    """A device by name, or a dummy shaped like one with every terminal on the rail."""
+    if name.startswith("dummy:"):
+        dev = devices[name.split(":", 1)[1]]
+        return {"model": dev["model"], "nets": [rail] * len(dev["nets"]), "params": dict(dev["params"])}
+    return devices[name]
+
+
 # DRAWING PRIMITIVES
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def on_grid(x, start):
+    """The first pin position at or right of x, on the grid that starts at start."""
+    steps = max(0, -(-round((x - start) * 1000) // round(GRID * 1000)))
+    return snap(start + steps * GRID)
+
+
+def column(y1, y2, size, pitch, margin):
+    """Centres of a row of cuts of the given size between y1 and y2."""
+    count = int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1
+    span = (count - 1) * pitch
+    start = snap((y1 + y2) / 2 - span / 2)
+    return [snap(start + i * pitch) for i in range(count)]
+
+
 class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
@@ -77,65 +115,53 @@ class Canvas:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+
     def label(self, text, x, y):
         self.box("met1_pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.cell.shapes(self.index["met1_label"]).insert(db.Text(text, round(x * 1000), round(y * 1000)))
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def column(y1, y2, size, pitch, margin):
-    """Centres of a column of cuts of the given size between y1 and y2."""
-    count = int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1
-    span = (count - 1) * pitch
-    start = snap((y1 + y2) / 2 - span / 2)
-    return [snap(start + i * pitch) for i in range(count)]
-
-
-def via1(cv, x, y):
-    cv.square("via1", x, y, 0.15)
-
-
 # MOSFET
-# Diffusion from y0 to y0 + w. Source pin left, gate pin centre, drain pin right,
-# all on one pin row below the device. Returns the pins and the right edge.
-MOS_PIN_DROP = 1.7
+# Diffusion from y0 to y0 + w, gate along y. The source, gate and drain come out on met1 pins,
+# each with its via1, on one pin row 1.7 um below the diffusion.
+PIN_DROP = 1.7
 
 
 def mosfet(cv, x_left, y0, dev):
     w, l = dev["params"]["w"], dev["params"]["l"]
     drain, gate, source, _ = dev["nets"]
     pmos = dev["model"].startswith("sky130_fd_pr__pfet")
-    lvt = dev["model"].endswith("_lvt")
 
-    source_pin = x_left + 0.3
+    source_pin = x_left + 0.6
     xs = source_pin + 0.45
     gl = xs + 0.145
     gr = snap(gl + l)
     gc = snap((gl + gr) / 2)
     xd = gr + 0.145
-    drain_pin = xd + 0.45
+    gate_pin = max(on_grid(gc - 0.3, source_pin), source_pin + GRID)
+    drain_pin = on_grid(max(xd + 0.45, gate_pin + GRID), source_pin)
     y_jog = y0 - 1.0
-    y_pin = y0 - MOS_PIN_DROP
+    y_pin = y0 - PIN_DROP
 
-    # diffusion, implant, threshold
+    # diffusion, implant and threshold
     cv.box("diff", xs - 0.145, y0, xd + 0.145, y0 + w)
     cv.box("psdm" if pmos else "nsdm", xs - 0.27, y0 - 0.125, xd + 0.27, y0 + w + 0.125)
-    if lvt:
+    if dev["model"].endswith("_lvt"):
         cv.box("lvtn", xs - 0.325, y0 - 0.31, xd + 0.325, y0 + w + 0.31)
 
-    # gate and its contact
+    # gate, contacted below the diffusion
     cv.box("poly", gl, y0 - 0.435, gr, y0 + w + 0.13)
     pad = max(l, 0.33) / 2
     cv.box("poly", gc - pad, y0 - 0.765, gc + pad, y0 - 0.435)
     cv.square("licon", gc, y0 - 0.6, 0.17)
     cv.box("npc", gc - 0.185, y0 - 0.785, gc + 0.185, y0 - 0.415)
-    cv.box("li", gc - 0.085, y_pin - 0.165, gc + 0.085, y0 - 0.435)
-    cv.square("mcon", gc, y_pin, 0.17)
-    cv.box("met1", gc - 0.13, y_pin - 0.165, gc + 0.13, y_pin + 0.165)
-    via1(cv, gc, y_pin)
+    cv.box("li", gc - 0.085, y_pin - 0.125, gc + 0.085, y0 - 0.435)
+    cv.box("li", min(gc, gate_pin) - 0.085, y_pin - 0.125, max(gc, gate_pin) + 0.085, y_pin + 0.125)
+    cv.square("mcon", gate_pin, y_pin, 0.17)
+    cv.box("met1", gate_pin - 0.13, y_pin - 0.165, gate_pin + 0.13, y_pin + 0.165)
+    cv.via1(gate_pin, y_pin)
 
     # source and drain
     cuts = column(y0, y0 + w, 0.17, 0.34, 0.06)
@@ -145,29 +171,36 @@ def mosfet(cv, x_left, y0, dev):
             cv.square("licon", xc, y, 0.17)
         for y in mcons:
             cv.square("mcon", xc, y, 0.17)
-        li_bottom = min(cuts[0], mcons[0]) - 0.185
-        li_top = max(cuts[-1], mcons[-1]) + 0.185
-        cv.box("li", xc - 0.085, li_bottom, xc + 0.085, li_top)
+        cv.box("li", xc - 0.085, min(cuts[0], mcons[0]) - 0.185, xc + 0.085, max(cuts[-1], mcons[-1]) + 0.185)
         cv.box("met1", xc - 0.13, y_jog - 0.13, xc + 0.13, mcons[-1] + 0.145)
         cv.box("met1", min(xc, pin) - 0.13, y_jog - 0.13, max(xc, pin) + 0.13, y_jog + 0.13)
         cv.box("met1", pin - 0.13, y_pin - 0.165, pin + 0.13, y_jog + 0.13)
-        via1(cv, pin, y_pin)
+        cv.via1(pin, y_pin)
 
-    pins = [(source_pin, y_pin, source), (gc, y_pin, gate), (drain_pin, y_pin, drain)]
-    return pins, drain_pin + 0.3
+    pins = [(source_pin, y_pin, source), (gate_pin, y_pin, gate), (drain_pin, y_pin, drain)]
+    return pins, drain_pin + 0.6
 
 
 def tap_strip(cv, x1, x2, y, pmos):
-    """Substrate or well tap along a row, from x1 to x2, centred at y."""
     cv.box("tap", x1, y - 0.3, x2, y + 0.3)
     cv.box("nsdm" if pmos else "psdm", x1 - 0.125, y - 0.425, x2 + 0.125, y + 0.425)
-    xs = column(x1, x2, 0.17, 0.34, 0.12)
-    for x in xs:
+    for x in column(x1, x2, 0.17, 0.34, 0.12):
         cv.square("licon", x, y, 0.17)
     for x in column(x1, x2, 0.17, 0.36, 0.12):
         cv.square("mcon", x, y, 0.17)
     cv.box("li", x1 + 0.03, y - 0.085, x2 - 0.03, y + 0.085)
     cv.box("met1", x1, y - 0.15, x2, y + 0.15)
+
+
+def tap_column(cv, x, y1, y2, pmos):
+    """A contacted tap beside a tall device, joined to the strip above (LU.2, LU.3)."""
+    cv.box("tap", x + 0.3, y1, x + 0.9, y2)
+    cv.box("nsdm" if pmos else "psdm", x - 0.025, y1 - 0.125, x + GRID + 0.025, y2)
+    cuts = column(y1, y2 - 0.3, 0.17, 0.34, 0.12)
+    for y in cuts:
+        cv.square("licon", x + 0.6, y, 0.17)
+    cv.box("li", x + 0.515, cuts[0] - 0.185, x + 0.685, y2)
+    return x + GRID
 
 
 # POLY RESISTOR
@@ -178,11 +211,11 @@ HEAD = 2.08
 def resistor(cv, xc, yb, width, length):
     half = width / 2
     yt = snap(yb + length)
+    rpm = max(half + 0.29, 0.635)
     cv.box("poly", xc - half, yb - HEAD, xc + half, yt + HEAD)
     cv.box("polyres", xc - half, yb, xc + half, yt)
     cv.box("psdm", xc - half - 0.11, yb - HEAD - 0.11, xc + half + 0.11, yt + HEAD + 0.11)
     cv.box("npc", xc - half - 0.095, yb - HEAD - 0.095, xc + half + 0.095, yt + HEAD + 0.095)
-    rpm = max(half + 0.29, 0.635)
     cv.box("rpm", xc - rpm, yb - HEAD - 0.2, xc + rpm, yt + HEAD + 0.2)
     metal = 0.59 if width > 0.5 else 0.25
     mcon_columns = [xc - 0.18, xc + 0.18] if width > 0.5 else [xc]
@@ -199,207 +232,130 @@ def resistor(cv, xc, yb, width, length):
 
 
 # MIM UNIT
-# capm from (x, y) to (x + w, y + l). The bottom plate (met3) comes out on a tab below the unit,
-# the top plate (met4) on a met3 island further down, kept 1.2 um from the bottom plate (capm.2b).
-def mim(cv, x, y, w, l, pin_x):
+# capm from (x, y) to (x + w, y + l). The bottom plate (met3) comes out on a tab below the unit.
+# The top plate is reached through one met4 strap, not a full met4 plate, because met4 over met3
+# extracts as wiring capacitance on top of the MIM itself. The strap drops onto a met3 island
+# kept 1.2 um from the bottom plate (capm.2b).
+def mim(cv, x, y, w, l, bottom_pin):
     cv.box("capm", x, y, x + w, y + l)
     cv.box("met3", x - 0.2, y - 1.0, x + w + 0.2, y + l + 0.2)
-    cv.box("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
-    for vx in column(x, x + w, 0.2, 1.0, 0.3):
-        for vy in column(y, y + l, 0.2, 1.0, 0.3):
-            cv.square("via3", vx, vy, 0.2)
 
-    bottom_x = x + pin_x
-    cv.square("via2", bottom_x, y - 0.6, 0.2)
-    cv.box("met2", bottom_x - 0.15, y - 0.8, bottom_x + 0.15, y - 0.4)
+    cv.square("via2", bottom_pin, y - 0.6, 0.2)
+    cv.box("met2", bottom_pin - 0.15, y - 0.8, bottom_pin + 0.15, y - 0.4)
 
-    top_x = bottom_x + 0.6
-    cv.box("met4", top_x - 0.3, y - 2.2, top_x + 0.3, y + 0.4)
-    cv.box("met3", top_x - 0.35, y - 2.2, top_x + 0.95, y - 1.4)
-    cv.square("via3", top_x, y - 1.8, 0.2)
-    cv.square("via2", top_x + 0.6, y - 1.8, 0.2)
-    cv.box("met2", top_x + 0.45, y - 2.0, top_x + 0.75, y - 1.6)
-    return (top_x + 0.6, y - 1.8), (bottom_x, y - 0.6)
+    strap = bottom_pin + 0.6
+    top_pin = strap + 0.6
+    cv.box("met4", strap - 0.5, y - 2.2, strap + 0.5, y + l - 0.2)
+    for vy in column(y, y + l, 0.2, 0.8, 0.3):
+        cv.square("via3", strap, vy, 0.2)
+    cv.box("met3", strap - 0.35, y - 2.2, top_pin + 0.35, y - 1.4)
+    cv.square("via3", strap, y - 1.8, 0.2)
+    cv.square("via2", top_pin, y - 1.8, 0.2)
+    cv.box("met2", top_pin - 0.15, y - 2.0, top_pin + 0.15, y - 1.6)
+    return top_pin, y - 1.8, y - 0.6
 
 
 # GROUPS
-# Each group is a row of devices with its pins on met1/met2 and a channel of met1 tracks below.
-# Every pin is strapped down in met2 to its net's track. Nets that appear in more than one group
-# run on met2 spines right of the groups.
-class Group:
-    def __init__(self, name):
-        self.name = name
-        self.pins = []      # (x, y, net, via1 at the pin)
-        self.bars = []
-        self.bottom = 0.0
-        self.right = 0.0
+# A group is one row of devices drawn in its own cell, with its pins on met2-ready via1 or via2
+# pads along the grid. Straps, channels and spines are drawn in the top cell.
+def mos_group(cv, devices, segments, pmos):
+    """segments: (names, bulk) side by side, each with its own tap and, for PMOS, its own n-well."""
+    pins = []
+    x = 0.0
+    for names, bulk in segments:
+        start = x
+        height = max(lookup(devices, n, bulk)["params"]["w"] for n in names)
+        y0 = -1.0 - height
+        tap_y = y0 + height + 0.9
+        x += GRID
+        for name in names:
+            dev = lookup(devices, name, bulk)
+            if dev["nets"][3] != bulk:
+                sys.exit(f"int1.py: {name} has bulk {dev['nets'][3]}, its row is on {bulk}")
+            w = dev["params"]["w"]
+            top = y0 + height - w
+            if w > 12:
+                x = tap_column(cv, x, top, tap_y, pmos)
+            device_pins, x = mosfet(cv, x, top, dev)
+            pins += device_pins
+            if w > 12 and dev["params"]["l"] > 8:
+                x = tap_column(cv, x, top, tap_y, pmos)
+        tap_strip(cv, start + 0.2, x, tap_y, pmos)
+        cv.via1(start + 0.6, tap_y)
+        pins.append((start + 0.6, tap_y, bulk))
+        if pmos:
+            cv.box("nwell", start - 0.3, y0 - 0.5, x + 0.5, tap_y + 0.6)
+        x += 2 * GRID
+    return pins
 
 
-def dummy_of(devices, ref, net):
-    dev = devices[ref]
-    return {"model": dev["model"], "nets": [net] * len(dev["nets"]), "params": dict(dev["params"])}
+RES_PITCH = 2 * GRID
 
 
-def tap_column(cv, x, y1, y2, pmos):
-    cv.box("tap", x + 0.1, y1, x + 0.7, y2)
-    cv.box("nsdm" if pmos else "psdm", x - 0.025, y1 - 0.125, x + 1.025, y2)
-    cuts = column(y1, y2 - 0.3, 0.17, 0.34, 0.12)
-    for y in cuts:
-        cv.square("licon", x + 0.4, y, 0.17)
-    cv.box("li", x + 0.315, cuts[0] - 0.185, x + 0.485, y2)
-    return x + 1.0
-
-
-def mos_group(cv, devices, names, y_top, bulk, pmos):
-    group = Group(names[0])
-    height = max(devices_for(devices, n, bulk)["params"]["w"] for n in names)
-    y0 = y_top - 1.0 - height
-    x = 1.2
-
-    tap_y = y0 + height + 0.9
-    for name in names:
-        dev = devices_for(devices, name, bulk)
-        if dev["nets"][3] != bulk:
-            sys.exit(f"int1.py: {name} has bulk {dev['nets'][3]}, its row is on {bulk}")
-
-        # tall devices get a tap column beside them, so every diffusion is within 15 um of a tap (LU.2, LU.3)
-        w = dev["params"]["w"]
-        top = y0 + height - w
-        if w > 12:
-            x = tap_column(cv, x, top, tap_y, pmos)
-        pins, x = mosfet(cv, x, top, dev)
-        if w > 12 and dev["params"]["l"] > 8:
-            x = tap_column(cv, x, top, tap_y, pmos)
-        group.pins += [(px, py, net, False) for px, py, net in pins]
-
-    tap_strip(cv, 0.2, x, tap_y, pmos)
-    via1(cv, 0.6, tap_y)
-    group.pins.append((0.6, tap_y, bulk, False))
-    if pmos:
-        cv.box("nwell", -0.3, y0 - 0.5, x + 0.5, tap_y + 0.6)
-    group.bottom = y0 - MOS_PIN_DROP - 0.3
-    group.right = x + 0.5
-    return group
-
-
-def devices_for(devices, name, bulk):
-    if name.startswith("dummy:"):
-        return dummy_of(devices, name.split(":", 1)[1], bulk)
-    return devices[name]
-
-
-RES_PITCH = 2.5
-
-
-def res_group(cv, devices, names, y_top, shared):
-    group = Group(names[0])
-    resistors = [devices_for(devices, n, "vss") for n in names]
+def res_group(cv, devices, names, local):
+    """Resistors side by side. Two heads of a net that stays in the group, side by side on the same
+    end, are joined by a met1 bar; every other head is a pin (top heads one grid step right)."""
+    resistors = [lookup(devices, n, "vss") for n in names]
     length = max(r["params"]["l"] for r in resistors)
-    yb = y_top - 2.5 - HEAD - length
+    yb = -2.5 - HEAD - length
     heads = {}
-
     sides = []
     for k, dev in enumerate(resistors):
         a, b = dev["nets"][:2]
         order = (a, b)
         if k and not names[k].startswith("dummy:"):
-            previous = sides[-1]
-            if b in previous and previous.index(b) == 0 or a in previous and previous.index(a) == 1:
+            below, above = sides[-1]
+            if b == below or a == above:
                 order = (b, a)
         sides.append(order)
-        xc = 1.5 + k * RES_PITCH
+        xc = 0.6 + GRID + k * RES_PITCH
         width = 0.69 if dev["model"].endswith("0p69") else 0.35
         bottom_y, top_y = resistor(cv, xc, yb, width, dev["params"]["l"])
         for side, net, y in ((0, order[0], bottom_y), (1, order[1], top_y)):
             heads.setdefault(net, []).append((k, side, xc, y))
 
+    pins = []
     for net, places in heads.items():
-        adjacent = (len(places) == 2 and places[0][1] == places[1][1]
-                    and abs(places[0][0] - places[1][0]) == 1 and net not in shared)
-        if adjacent:
+        if (len(places) == 2 and places[0][1] == places[1][1]
+                and abs(places[0][0] - places[1][0]) == 1 and net in local):
             (_, _, x1, y), (_, _, x2, _) = places
             cv.box("met1", x1, y - 0.15, x2, y + 0.15)
             continue
         for k, side, xc, y in places:
             if side == 0:
                 cv.box("met1", xc - 0.16, y - 0.16, xc + 0.16, y + 0.16)
-                group.pins.append((xc, y, net, True))
+                cv.via1(xc, y)
+                pins.append((xc, y, net))
             else:
-                cv.box("met1", xc, y - 0.16, xc + 0.73, y + 0.16)
-                group.pins.append((xc + 0.6, y, net, True))
-
-    group.bottom = yb - HEAD - 0.5
-    group.right = 1.5 + len(names) * RES_PITCH
-    return group
+                cv.box("met1", xc, y - 0.16, xc + GRID + 0.13, y + 0.16)
+                cv.via1(xc + GRID, y)
+                pins.append((xc + GRID, y, net))
+    return pins
 
 
-def cap_array(cv, devices, grid, y_top, bulk):
-    """grid: rows from the top, each a list of device names or 'dummy'."""
-    group = Group("caps")
-    widths = []
-    for row in grid:
-        for name in row:
-            dev = devices_for(devices, name, bulk) if name != "dummy" else None
-            widths.append(dev["params"]["w"] if dev else None)
-    unit = max(w for w in widths if w)
-    pitch_x, pitch_y = unit + 2.0, unit + 4.0
+def cap_group(cv, devices, grid, rail):
+    """grid: rows from the top, each a list of device names or 'dummy' (both plates on the rail)."""
+    sizes = [devices[n]["params"]["w"] for row in grid for n in row if n != "dummy"]
+    unit = max(sizes)
+    pitch_x = on_grid(unit + 2.0, 0.0)
+    pitch_y = unit + 4.0
     rows = len(grid)
+    pins = []
     for r, row in enumerate(grid):
-        y = y_top - (r + 1) * pitch_y + 2.5
+        y = -(r + 1) * pitch_y + 2.5
         for c, name in enumerate(row):
             if name == "dummy":
                 w = l = unit
-                top_net = bottom_net = bulk
+                top_net = bottom_net = rail
             else:
                 dev = devices[name]
                 w, l = dev["params"]["w"], dev["params"]["l"]
                 top_net, bottom_net = dev["nets"][:2]
-            pin_x = 0.6 + (rows - 1 - r) * 1.8
-            x = 1.0 + c * pitch_x
-            (tx, ty), (bx, by) = mim(cv, x, y, w, l, pin_x)
-            group.pins.append((tx, ty, top_net, False))
-            group.pins.append((bx, by, bottom_net, False))
-    group.bottom = y_top - rows * pitch_y + 2.5 - 2.6
-    group.right = 1.0 + max(len(r) for r in grid) * pitch_x
-    return group
-
-
-def route(cv, groups, y_bottoms):
-    """Channels below every group, then spines for the nets shared between groups."""
-    nets_by_group = [sorted({p[2] for p in g.pins}, key=lambda n: min(
-        (p[0] for p in g.pins if p[2] == n))) for g in groups]
-    owners = {}
-    for index, nets in enumerate(nets_by_group):
-        for net in nets:
-            owners.setdefault(net, []).append(index)
-    spine_nets = sorted((n for n, o in owners.items() if len(o) > 1 or n in PORTS),
-                        key=lambda n: (PORTS.index(n) if n in PORTS else len(PORTS), n))
-    spine_left = max(g.right for g in groups) + 2.0
-    spine_x = {net: spine_left + i * TRACK_PITCH for i, net in enumerate(spine_nets)}
-    spans = {}
-    tracks = {}
-
-    for index, (group, nets) in enumerate(zip(groups, nets_by_group)):
-        track_y = {net: y_bottoms[index] - 0.8 - i * TRACK_PITCH for i, net in enumerate(nets)}
-        for x, y, net, pin_via in group.pins:
-            ty = track_y[net]
-            if pin_via:
-                via1(cv, x, y)
-            cv.box("met2", x - STRAP / 2, ty - 0.2, x + STRAP / 2, y + 0.2)
-            via1(cv, x, ty)
-        for net, ty in track_y.items():
-            xs = [p[0] for p in group.pins if p[2] == net]
-            x2 = spine_x.get(net, max(xs))
-            cv.box("met1", min(xs) - 0.3, ty - 0.15, x2 + 0.3, ty + 0.15)
-            tracks.setdefault(net, []).append((min(xs), ty))
-            if net in spine_x:
-                via1(cv, x2, ty)
-                spans.setdefault(net, []).append(ty)
-
-    for net, ys in spans.items():
-        x = spine_x[net]
-        cv.box("met2", x - STRAP / 2, min(ys) - 0.2, x + STRAP / 2, max(ys) + 0.2)
-    return tracks, spine_x
+            x = GRID + c * pitch_x
+            bottom_pin = x + 0.6 + (rows - 1 - r) * 2 * GRID
+            top_pin, top_y, bottom_y = mim(cv, x, y, w, l, bottom_pin)
+            pins += [(top_pin, top_y, top_net), (bottom_pin, bottom_y, bottom_net)]
+    return pins
 
 
 # PLACEMENT
@@ -407,38 +363,25 @@ def dac_units():
     return ["dac.XNS1", "dac.XNB1", "dac.XND1", "dac.XNS2", "dac.XNS3", "dac.XND2", "dac.XNB2", "dac.XNS4"]
 
 
-def unit_resistors(unit):
-    kind, index = unit[-2], unit[-1]
-    return [f"dac.XR{kind}{index}{s}" for s in "ABCDEFG"]
-
-
-def plan(devices):
-    """(kind, names, bulk) for every group, from the top down."""
+def plan():
+    """Channels from the top down, each with the row above it and the row below it (mirrored)."""
     ota = lambda names: ["ota." + n for n in names]
     dac = lambda names: ["dac." + n for n in names]
+    interleave = lambda a, b: [f"{a}.a", f"{b}.a", f"{b}.b", f"{a}.b", f"{a}.c", f"{b}.c", f"{b}.d", f"{a}.d"]
 
     p_ota = (["dummy:ota.XM3.a", "ota.XM3.a", "ota.XM4.a", "ota.XM4.b", "ota.XM3.b", "dummy:ota.XM3.a"]
-             + ota(["XMPB", "XM5", "XM6", "XMPS", "XMC3", "XMC4", "XMC5", "XMC6", "XMS0",
-                    "XMP2", "XMP3", "XMP4", "XMP5"]))
-    p_dac = (["dummy:dac.XPHP.a", "dac.XPHP.a", "dac.XPHN.a", "dac.XPHN.b", "dac.XPHP.b", "dummy:dac.XPHP.a"]
-             + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"])
-    p_iref = dac(["XBY", "XBD", "XLK"])
+             + ota(["XMPB", "XMP2", "XMP3", "XMP4"]) + interleave("ota.XM5", "ota.XM6")
+             + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d", "XMC3", "XMC4", "XMC5", "XMC6", "XMS0", "XMP5"]))
     n_ota = (["dummy:ota.XM1.a", "ota.XM1.a", "ota.XM2.a", "ota.XM2.b", "ota.XM1.b", "dummy:ota.XM1.a"]
-             + ota(["XM7", "XM8", "XMB", "XMN1", "XM0F1", "XM0F2", "XM0C1", "XM0C2", "XM0C3", "XM0C4",
-                    "XMC0", "XMC1", "XMC2", "XMD", "XMDC", "XMC7", "XMC8", "XMSP", "XMSN",
-                    "XMP1", "XMP6", "XMP7", "XMP8", "XMP9"]))
-    n_dac = (["dummy:dac.XND1"] + dac_units() + ["dummy:dac.XND1"]
-             + dac(["XFS1", "XFB1", "XFD1", "XFS2", "XFS3", "XFD2", "XFB2", "XFS4",
-                    "XSWP", "XSWN", "XTR", "XI1N", "XI2N", "XDN1"]) + ["XMRN", "XMSPN", "XMSNN"])
-    r1 = ["dummy:XRP1", "XRP1", "XRN1", "XRN2", "XRP2", "XRP3", "XRN3", "XRN4", "XRP4", "dummy:XRP1"]
+             + ota(["XM0F1", "XM0F2", "XM0C1", "XM0C2", "XM0C3", "XM0C4", "XMSP", "XMSN"])
+             + interleave("ota.XM7", "ota.XM8")
+             + ota(["XMB", "XMN1", "XMP1", "XMC0", "XMC1", "XMC2", "XMD", "XMDC", "XMC7", "XMC8",
+                    "XMP6", "XMP7", "XMP8", "XMP9"]))
     r_ota = (["dummy:ota.XRSP1"] + [f"ota.XRSP{i}" for i in range(1, 9)]
              + [f"ota.XRSN{i}" for i in range(1, 9)] + ["dummy:ota.XRSP1", "ota.XRZP", "ota.XRZN"])
-    r_dac = ["dummy:dac.XRD1A"]
-    for unit in dac_units():
-        r_dac += unit_resistors(unit)
-    r_dac += ["dummy:dac.XRD1A"] + dac(["XRPD", "XRGA", "XRGB", "XRHP", "XRHN"])
+    c_ota = [ota(["XCCP", "XCSP", "XCSN", "XCCN"])]
 
-    # C1: common centroid of the two sides inside a ring of dummies
+    r1 = ["dummy:XRP1", "XRP1", "XRN1", "XRN2", "XRP2", "XRP3", "XRN3", "XRN4", "XRP4", "dummy:XRP1"]
     pattern = ["PNNP", "NPPN", "NPPN", "PNNP"]
     count = {"P": 0, "N": 0}
     c1 = [["dummy"] * 6]
@@ -449,88 +392,149 @@ def plan(devices):
             row.append(f"XC{side}{count[side]}")
         c1.append(row + ["dummy"])
     c1.append(["dummy"] * 6)
-    c_misc = [ota(["XCCP", "XCCN", "XCSP", "XCSN"]) + dac(["XCF", "XCT"])]
+
+    p_dac = [(["dummy:dac.XPHP.a", "dac.XPHP.a", "dac.XPHN.a", "dac.XPHN.b", "dac.XPHP.b", "dummy:dac.XPHP.a"]
+              + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"], "vdd"),
+             (dac(["XBY", "XBD", "XLK"]), "iref")]
+    n_switch = dac(["XSWP", "XSWN", "XTR", "XI1N", "XI2N", "XDN1"]) + ["XMRN", "XMSPN", "XMSNN"]
+    r_dac = ["dummy:dac.XRD1A"]
+    for unit in dac_units():
+        r_dac += [f"dac.XR{unit[-2]}{unit[-1]}{s}" for s in "ABCDEFG"]
+    r_dac += ["dummy:dac.XRD1A"] + dac(["XRPD", "XRGA", "XRGB", "XRHP", "XRHN"])
+    n_unit = (["dummy:dac.XND1"] + dac_units() + ["dummy:dac.XND1"]
+              + dac(["XFS1", "XFB1", "XFD1", "XFS2", "XFS3", "XFD2", "XFB2", "XFS4"]))
+    c_dac = [dac(["XCF", "XCT"])]
 
     return [
-        ("mos", p_ota, "vdd", True),
-        ("mos", p_dac, "vdd", True),
-        ("mos", p_iref, "dac.iref_well", True),
-        ("mos", n_ota, "vss", False),
-        ("mos", n_dac, "vss", False),
-        ("res", r1, "vss", None),
-        ("res", r_ota, "vss", None),
-        ("res", r_dac, "vss", None),
-        ("cap", c1, "vss", None),
-        ("cap", c_misc, "vss", None),
+        (("mos", [(p_ota, "vdd")], True), ("mos", [(n_ota, "vss")], False)),
+        (("res", r_ota, None), ("cap", c_ota, "vss")),
+        (("res", r1, None), ("cap", c1, "vss")),
+        (("mos", p_dac, True), ("mos", [(n_switch, "vss")], False)),
+        (("res", r_dac, None), ("mos", [(n_unit, "vss")], False)),
+        (("cap", c_dac, "vss"), None),
     ]
 
 
-def split(devices, name, parts=2):
-    dev = devices.pop(name)
-    for suffix in "ab"[:parts]:
-        half = {"model": dev["model"], "nets": list(dev["nets"]), "params": dict(dev["params"])}
-        half["params"]["w"] = snap(dev["params"]["w"] / parts)
-        devices[f"{name}.{suffix}"] = half
+def group_names(kind, content):
+    if kind == "mos":
+        return [n for names, _ in content for n in names]
+    if kind == "cap":
+        return [n for row in content for n in row]
+    return content
 
 
 def build(out):
     subckts = read_subckts(["blocks/int1.spice", "blocks/ota1.spice", "blocks/dac1.spice"])
     devices = flatten(subckts, "int1")
-    for name in ("ota.XM1", "ota.XM2", "ota.XM3", "ota.XM4", "dac.XPHP", "dac.XPHN"):
-        split(devices, name)
+    for name, parts in (("ota.XM1", 2), ("ota.XM2", 2), ("ota.XM3", 2), ("ota.XM4", 2),
+                        ("ota.XM5", 4), ("ota.XM6", 4), ("ota.XM7", 4), ("ota.XM8", 4),
+                        ("ota.XMPS", 4), ("dac.XPHP", 2), ("dac.XPHN", 2)):
+        split(devices, name, parts)
+
+    channels = plan()
+    rows = [row for channel in channels for row in channel if row]
+    placed = [n for kind, content, _ in rows for n in group_names(kind, content)
+              if not n.startswith("dummy")]
+    missing = sorted(set(devices) - set(placed))
+    twice = sorted({n for n in placed if placed.count(n) > 1})
+    if missing or twice:
+        sys.exit(f"int1.py: not placed: {' '.join(missing)}; placed twice: {' '.join(twice)}")
+
+    # nets that stay inside one channel need no spine, and nets that stay inside one row no track
+    def row_nets(row):
+        kind, content, rail = row
+        nets = {b for _, b in content} if kind == "mos" else {rail or "vss"}
+        for n in group_names(kind, content):
+            if n != "dummy" and not n.startswith("dummy:"):
+                nets.update(devices[n]["nets"][:3 if kind == "mos" else 2])
+        return nets
+
+    channel_nets = [set().union(*(row_nets(r) for r in channel if r)) for channel in channels]
+    row_count = {}
+    for row in rows:
+        for net in row_nets(row):
+            row_count[net] = row_count.get(net, 0) + 1
+    usage = {}
+    for nets in channel_nets:
+        for net in nets:
+            usage[net] = usage.get(net, 0) + 1
+    spine_nets = [n for n in PORTS] + sorted(n for n, c in usage.items() if c > 1 and n not in PORTS)
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("int1")
-    cv = Canvas(layout, cell)
+    top = layout.create_cell("int1")
+    cv = Canvas(layout, top)
 
-    placed = set()
-    groups = []
-    y_bottoms = []
+    spine_x = {net: -GRID - i * SPINE_PITCH for i, net in enumerate(spine_nets)}
+    spine_ys = {}
+    first_track = {}
     y = 0.0
-    shared = set()
-    for kind, names, bulk, _ in plan(devices):
-        flat = [n for row in names for n in row] if kind == "cap" else names
-        placed.update(n for n in flat if not n.startswith("dummy"))
-    missing = sorted(set(devices) - placed)
-    if missing:
-        sys.exit("int1.py: devices without a place: " + " ".join(missing))
+    for index, channel in enumerate(channels):
+        placed_pins = []
+        for position, row in enumerate(channel):
+            if not row:
+                continue
+            kind, content, rail = row
+            cell = layout.create_cell(f"int1_row{index}{'ab'[position]}")
+            row_cv = Canvas(layout, cell)
+            local = {n for n in row_nets(row) if row_count[n] == 1 and n not in PORTS}
+            if kind == "mos":
+                pins = mos_group(row_cv, devices, content, rail)
+            elif kind == "res":
+                pins = res_group(row_cv, devices, content, local)
+            else:
+                pins = cap_group(row_cv, devices, content, rail)
+            box = cell.dbbox()
+            if position == 0:
+                trans = db.DTrans(0.0, y - box.top)
+                row_bottom = min([box.bottom] + [p[1] - 0.4 for p in pins]) + trans.disp.y
+                tracks_top = row_bottom - 0.8
+            else:
+                flip = db.DTrans.M0
+                flipped_top = max([-box.bottom] + [-p[1] + 0.4 for p in pins])
+                trans = db.DTrans(GRID / 2, tracks_bottom - 0.8 - flipped_top) * flip
+            top.insert(db.DCellInstArray(cell.cell_index(), trans))
+            for px, py, net in pins:
+                point = trans * db.DPoint(px, py)
+                placed_pins.append((snap(point.x), snap(point.y), net))
+            if position == 0:
+                nets = sorted({p[2] for p in placed_pins}, key=lambda n: min(p[0] for p in placed_pins if p[2] == n))
+                if channel[1]:
+                    nets += sorted(row_nets(channel[1]) - set(nets))
+                track_y = {net: snap(tracks_top - i * TRACK_PITCH) for i, net in enumerate(nets)}
+                tracks_bottom = tracks_top - (len(nets) - 1) * TRACK_PITCH
+            y_after = (trans * cell.dbbox()).bottom if position == 1 else tracks_bottom
+        if set(p[2] for p in placed_pins) - set(track_y):
+            sys.exit("int1.py: pins without a track in channel %d" % index)
 
-    # nets that leave a resistor group need a pin even where two heads sit side by side
-    usage = {}
-    for kind, names, bulk, _ in plan(devices):
-        flat = [n for row in names for n in row] if kind == "cap" else names
-        group_nets = {bulk}
-        for n in flat:
-            if not n.startswith("dummy"):
-                group_nets.update(devices[n]["nets"][:2] if kind != "mos" else devices[n]["nets"])
-        for net in group_nets:
-            usage[net] = usage.get(net, 0) + 1
-    shared = {n for n, c in usage.items() if c > 1} | set(PORTS)
+        # straps and tracks
+        for px, py, net in placed_pins:
+            ty = track_y[net]
+            cv.box("met2", px - STRAP / 2, min(py, ty) - 0.2, px + STRAP / 2, max(py, ty) + 0.2)
+            cv.via1(px, ty)
+        for net, ty in track_y.items():
+            xs = [p[0] for p in placed_pins if p[2] == net]
+            if not xs:
+                continue
+            x1 = spine_x[net] if net in spine_x else min(xs)
+            cv.box("met1", x1 - 0.3, ty - 0.15, max(xs) + 0.3, ty + 0.15)
+            if net in spine_x:
+                cv.via1(x1, ty)
+                spine_ys.setdefault(net, []).append(ty)
+                first_track.setdefault(net, (x1, ty))
+        y = y_after - 4.0
 
-    for kind, names, bulk, pmos in plan(devices):
-        well = "iref" if bulk == "dac.iref_well" else bulk
-        if kind == "mos":
-            group = mos_group(cv, devices, names, y, well, pmos)
-        elif kind == "res":
-            group = res_group(cv, devices, names, y, shared)
-        else:
-            group = cap_array(cv, devices, names, y, bulk)
-        nets = {p[2] for p in group.pins}
-        groups.append(group)
-        bottom = min([group.bottom] + [p[1] - 0.4 for p in group.pins])
-        y_bottoms.append(bottom)
-        y = bottom - 0.8 - len(nets) * TRACK_PITCH - 3.0
-
-    tracks, spine_x = route(cv, groups, y_bottoms)
+    for net, ys in spine_ys.items():
+        x = spine_x[net]
+        cv.box("met2", x - STRAP / 2, min(ys) - 0.2, x + STRAP / 2, max(ys) + 0.2)
     for net in PORTS:
-        x, ty = tracks[net][0]
-        cv.label(net, x, ty)
+        x, ty = first_track[net]
+        cv.label(net, x + 0.8, ty)
 
     layout.write(str(out))
-    box = cell.bbox()
-    print(f"int1: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um, "
-          f"{len(devices)} devices, {len(groups)} groups, written to {out}")
+    box = top.dbbox()
+    print(f"int1: {box.width():.1f} x {box.height():.1f} um, {len(devices)} devices drawn "
+          f"(parallel parts counted), {len(channels)} channels, written to {out}")
 
 
 if __name__ == "__main__":
