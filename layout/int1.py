@@ -23,6 +23,7 @@ GRID = 1.2
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 STRAP = 0.3
+SPINE_ORDER = ["ota.cms", "ota.o1n", "ota.o1p", "gp", "gn", "sump", "sumn", "outp", "outn", "dac.tail", "vcm", "ib"]
 
 
 # NETLIST
@@ -364,22 +365,28 @@ def dac_units():
 
 
 def plan():
-    """Channels from the top down, each with the row above it and the row below it (mirrored)."""
+    """Channels from the top down. Each has a row above it and a mirrored row below it, and a row
+    is a list of segments (kind, devices, rail) side by side."""
     ota = lambda names: ["ota." + n for n in names]
     dac = lambda names: ["dac." + n for n in names]
     interleave = lambda a, b: [f"{a}.a", f"{b}.a", f"{b}.b", f"{a}.b", f"{a}.c", f"{b}.c", f"{b}.d", f"{a}.d"]
 
-    p_ota = (["dummy:ota.XM3.a", "ota.XM3.a", "ota.XM4.a", "ota.XM4.b", "ota.XM3.b", "dummy:ota.XM3.a"]
-             + ota(["XMPB", "XMP2", "XMP3", "XMP4"]) + interleave("ota.XM5", "ota.XM6")
-             + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d", "XMC3", "XMC4", "XMC5", "XMC6", "XMS0", "XMP5"]))
-    n_ota = (["dummy:ota.XM1.a", "ota.XM1.a", "ota.XM2.a", "ota.XM2.b", "ota.XM1.b", "dummy:ota.XM1.a"]
-             + ota(["XM0F1", "XM0F2", "XM0C1", "XM0C2", "XM0C3", "XM0C4", "XMSP", "XMSN"])
-             + interleave("ota.XM7", "ota.XM8")
-             + ota(["XMB", "XMN1", "XMP1", "XMC0", "XMC1", "XMC2", "XMD", "XMDC", "XMC7", "XMC8",
-                    "XMP6", "XMP7", "XMP8", "XMP9"]))
-    r_ota = (["dummy:ota.XRSP1"] + [f"ota.XRSP{i}" for i in range(1, 9)]
-             + [f"ota.XRSN{i}" for i in range(1, 9)] + ["dummy:ota.XRSP1", "ota.XRZP", "ota.XRZN"])
-    c_ota = [ota(["XCCP", "XCSP", "XCSN", "XCCN"])]
+    # OTA: the common-mode loop (sense resistors, sense capacitors, CMFB pair and mirrors) sits at
+    # the left end of both rows, because every femtofarad on cms and nb costs common-mode margin
+    r_sense = (["dummy:ota.XRSP1"] + [f"ota.XRSP{i}" for i in range(1, 9)]
+               + [f"ota.XRSN{i}" for i in range(8, 0, -1)] + ["dummy:ota.XRSP1"])
+    p_ota = (ota(["XMC5", "XMC6", "XMC3", "XMC4", "XMP5", "XMS0", "XMPB", "XMP2"])
+             + ["dummy:ota.XM3.a", "ota.XM3.a", "ota.XM4.a", "ota.XM4.b", "ota.XM3.b", "dummy:ota.XM3.a"]
+             + ota(["XMP3", "XMP4"]) + interleave("ota.XM5", "ota.XM6")
+             + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d"]))
+    r_zero = ota(["XRZP", "XRZN"])
+    c_sense = [ota(["XCSP", "XCSN"])]
+    n_ota = (ota(["XMC1", "XMC0", "XMC2", "XMD", "XMDC", "XMP6", "XMC7", "XMC8", "XMP9",
+                  "XM0C1", "XM0C2", "XM0F1", "XM0F2", "XM0C3", "XM0C4"])
+             + ["dummy:ota.XM1.a", "ota.XM1.a", "ota.XM2.a", "ota.XM2.b", "ota.XM1.b", "dummy:ota.XM1.a"]
+             + ota(["XMSP", "XMSN", "XMB", "XMN1", "XMP1"]) + interleave("ota.XM7", "ota.XM8")
+             + ota(["XMP7", "XMP8"]))
+    c_comp = [ota(["XCCP", "XCCN"])]
 
     r1 = ["dummy:XRP1", "XRP1", "XRN1", "XRN2", "XRP2", "XRP3", "XRN3", "XRN4", "XRP4", "dummy:XRP1"]
     pattern = ["PNNP", "NPPN", "NPPN", "PNNP"]
@@ -406,12 +413,12 @@ def plan():
     c_dac = [dac(["XCF", "XCT"])]
 
     return [
-        (("mos", [(p_ota, "vdd")], True), ("mos", [(n_ota, "vss")], False)),
-        (("res", r_ota, None), ("cap", c_ota, "vss")),
-        (("res", r1, None), ("cap", c1, "vss")),
-        (("mos", p_dac, True), ("mos", [(n_switch, "vss")], False)),
-        (("res", r_dac, None), ("mos", [(n_unit, "vss")], False)),
-        (("cap", c_dac, "vss"), None),
+        ([("res", r_sense, None), ("mos", [(p_ota, "vdd")], True), ("res", r_zero, None)],
+         [("cap", c_sense, "vss"), ("mos", [(n_ota, "vss")], False), ("cap", c_comp, "vss")]),
+        ([("res", r1, None)], [("cap", c1, "vss")]),
+        ([("mos", p_dac, True)], [("mos", [(n_switch, "vss")], False)]),
+        ([("res", r_dac, None)], [("mos", [(n_unit, "vss")], False)]),
+        ([("cap", c_dac, "vss")], None),
     ]
 
 
@@ -423,6 +430,37 @@ def group_names(kind, content):
     return content
 
 
+def segment_nets(devices, segment):
+    kind, content, rail = segment
+    nets = {b for _, b in content} if kind == "mos" else {rail or "vss"}
+    for n in group_names(kind, content):
+        if n != "dummy" and not n.startswith("dummy:"):
+            nets.update(devices[n]["nets"][:3 if kind == "mos" else 2])
+    return nets
+
+
+def draw_row(layout, name, segments, devices, local):
+    """One cell with the segments side by side, their lowest pins on y = 0."""
+    row = layout.create_cell(name)
+    pins = []
+    x = 0.0
+    for number, segment in enumerate(segments):
+        kind, content, rail = segment
+        cell = layout.create_cell(f"{name}_{number}")
+        cv = Canvas(layout, cell)
+        if kind == "mos":
+            segment_pins = mos_group(cv, devices, content, rail)
+        elif kind == "res":
+            segment_pins = res_group(cv, devices, content, local)
+        else:
+            segment_pins = cap_group(cv, devices, content, rail)
+        lowest = min(p[1] for p in segment_pins)
+        row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, -lowest)))
+        pins += [(snap(px + x), snap(py - lowest), net) for px, py, net in segment_pins]
+        x = on_grid(x + cell.dbbox().right + 2.0, 0.0)
+    return row, pins
+
+
 def build(out):
     subckts = read_subckts(["blocks/int1.spice", "blocks/ota1.spice", "blocks/dac1.spice"])
     devices = flatten(subckts, "int1")
@@ -432,33 +470,29 @@ def build(out):
         split(devices, name, parts)
 
     channels = plan()
-    rows = [row for channel in channels for row in channel if row]
-    placed = [n for kind, content, _ in rows for n in group_names(kind, content)
+    segments = [s for channel in channels for row in channel if row for s in row]
+    placed = [n for kind, content, _ in segments for n in group_names(kind, content)
               if not n.startswith("dummy")]
     missing = sorted(set(devices) - set(placed))
     twice = sorted({n for n in placed if placed.count(n) > 1})
     if missing or twice:
         sys.exit(f"int1.py: not placed: {' '.join(missing)}; placed twice: {' '.join(twice)}")
 
-    # nets that stay inside one channel need no spine, and nets that stay inside one row no track
-    def row_nets(row):
-        kind, content, rail = row
-        nets = {b for _, b in content} if kind == "mos" else {rail or "vss"}
-        for n in group_names(kind, content):
-            if n != "dummy" and not n.startswith("dummy:"):
-                nets.update(devices[n]["nets"][:3 if kind == "mos" else 2])
-        return nets
-
-    channel_nets = [set().union(*(row_nets(r) for r in channel if r)) for channel in channels]
-    row_count = {}
-    for row in rows:
-        for net in row_nets(row):
-            row_count[net] = row_count.get(net, 0) + 1
+    # nets that stay inside one channel need no spine, and nets that stay inside one segment
+    # may be joined there without a track
+    segment_count = {}
+    for segment in segments:
+        for net in segment_nets(devices, segment):
+            segment_count[net] = segment_count.get(net, 0) + 1
+    local = {n for n, c in segment_count.items() if c == 1 and n not in PORTS}
+    row_nets = lambda row: set().union(*(segment_nets(devices, s) for s in row)) if row else set()
     usage = {}
-    for nets in channel_nets:
-        for net in nets:
+    for channel in channels:
+        for net in row_nets(channel[0]) | row_nets(channel[1]):
             usage[net] = usage.get(net, 0) + 1
-    spine_nets = [n for n in PORTS] + sorted(n for n, c in usage.items() if c > 1 and n not in PORTS)
+    # the spines nearest the rows carry the nets that load the amplifier most
+    spine_nets = sorted([n for n in PORTS] + [n for n, c in usage.items() if c > 1 and n not in PORTS],
+                        key=lambda n: (SPINE_ORDER.index(n) if n in SPINE_ORDER else len(SPINE_ORDER), n))
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -469,43 +503,32 @@ def build(out):
     spine_ys = {}
     first_track = {}
     y = 0.0
-    for index, channel in enumerate(channels):
-        placed_pins = []
-        for position, row in enumerate(channel):
-            if not row:
-                continue
-            kind, content, rail = row
-            cell = layout.create_cell(f"int1_row{index}{'ab'[position]}")
-            row_cv = Canvas(layout, cell)
-            local = {n for n in row_nets(row) if row_count[n] == 1 and n not in PORTS}
-            if kind == "mos":
-                pins = mos_group(row_cv, devices, content, rail)
-            elif kind == "res":
-                pins = res_group(row_cv, devices, content, local)
-            else:
-                pins = cap_group(row_cv, devices, content, rail)
+    for index, (upper, lower) in enumerate(channels):
+        cell, pins = draw_row(layout, f"int1_row{index}a", upper, devices, local)
+        box = cell.dbbox()
+        trans = db.DTrans(0.0, y - box.top)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        placed_pins = [(snap(px), snap(py + trans.disp.y), net) for px, py, net in pins]
+        tracks_top = min([box.bottom] + [p[1] - 0.4 for p in pins]) + trans.disp.y - 0.8
+
+        nets = sorted({p[2] for p in placed_pins}, key=lambda n: min(p[0] for p in placed_pins if p[2] == n))
+        nets += sorted(row_nets(lower) - set(nets))
+        track_y = {net: snap(tracks_top - i * TRACK_PITCH) for i, net in enumerate(nets)}
+        tracks_bottom = tracks_top - (len(nets) - 1) * TRACK_PITCH
+        y_after = tracks_bottom
+
+        if lower:
+            cell, pins = draw_row(layout, f"int1_row{index}b", lower, devices, local)
             box = cell.dbbox()
-            if position == 0:
-                trans = db.DTrans(0.0, y - box.top)
-                row_bottom = min([box.bottom] + [p[1] - 0.4 for p in pins]) + trans.disp.y
-                tracks_top = row_bottom - 0.8
-            else:
-                flip = db.DTrans.M0
-                flipped_top = max([-box.bottom] + [-p[1] + 0.4 for p in pins])
-                trans = db.DTrans(GRID / 2, tracks_bottom - 0.8 - flipped_top) * flip
+            flipped_top = max([-box.bottom] + [-p[1] + 0.4 for p in pins])
+            trans = db.DTrans(GRID / 2, tracks_bottom - 0.8 - flipped_top) * db.DTrans.M0
             top.insert(db.DCellInstArray(cell.cell_index(), trans))
             for px, py, net in pins:
                 point = trans * db.DPoint(px, py)
                 placed_pins.append((snap(point.x), snap(point.y), net))
-            if position == 0:
-                nets = sorted({p[2] for p in placed_pins}, key=lambda n: min(p[0] for p in placed_pins if p[2] == n))
-                if channel[1]:
-                    nets += sorted(row_nets(channel[1]) - set(nets))
-                track_y = {net: snap(tracks_top - i * TRACK_PITCH) for i, net in enumerate(nets)}
-                tracks_bottom = tracks_top - (len(nets) - 1) * TRACK_PITCH
-            y_after = (trans * cell.dbbox()).bottom if position == 1 else tracks_bottom
-        if set(p[2] for p in placed_pins) - set(track_y):
-            sys.exit("int1.py: pins without a track in channel %d" % index)
+            y_after = (trans * box).bottom
+        if {p[2] for p in placed_pins} - set(track_y):
+            sys.exit(f"int1.py: pins without a track in channel {index}")
 
         # straps and tracks
         for px, py, net in placed_pins:
