@@ -375,17 +375,17 @@ def plan():
     # the left end of both rows, because every femtofarad on cms and nb costs common-mode margin
     r_sense = (["dummy:ota.XRSP1"] + [f"ota.XRSP{i}" for i in range(1, 9)]
                + [f"ota.XRSN{i}" for i in range(8, 0, -1)] + ["dummy:ota.XRSP1"])
-    p_ota = (ota(["XMC5", "XMC6", "XMC3", "XMC4", "XMP5", "XMS0", "XMPB", "XMP2"])
-             + ["dummy:ota.XM3.a", "ota.XM3.a", "ota.XM4.a", "ota.XM4.b", "ota.XM3.b", "dummy:ota.XM3.a"]
-             + ota(["XMP3", "XMP4"]) + interleave("ota.XM5", "ota.XM6")
-             + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d"]))
+    p_small = ota(["XMC5", "XMC6", "XMC3", "XMC4", "XMP5", "XMS0", "XMP2"])
+    p_load = ota(["XMPB"]) + ["dummy:ota.XM3.a", "ota.XM3.a", "ota.XM4.a", "ota.XM4.b", "ota.XM3.b",
+                              "dummy:ota.XM3.a"]
+    p_out = ota(["XMP3", "XMP4"]) + interleave("ota.XM5", "ota.XM6") + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d"])
     r_zero = ota(["XRZP", "XRZN"])
     c_sense = [ota(["XCSP", "XCSN"])]
-    n_ota = (ota(["XMC1", "XMC0", "XMC2", "XMD", "XMDC", "XMP6", "XMC7", "XMC8", "XMP9",
-                  "XM0C1", "XM0C2", "XM0F1", "XM0F2", "XM0C3", "XM0C4"])
-             + ["dummy:ota.XM1.a", "ota.XM1.a", "ota.XM2.a", "ota.XM2.b", "ota.XM1.b", "dummy:ota.XM1.a"]
-             + ota(["XMSP", "XMSN", "XMB", "XMN1", "XMP1"]) + interleave("ota.XM7", "ota.XM8")
-             + ota(["XMP7", "XMP8"]))
+    n_small = ota(["XMC1", "XMC0", "XMC2", "XMD", "XMDC", "XMP6", "XM0C1", "XM0C2", "XM0F1", "XM0F2",
+                   "XM0C3", "XM0C4"])
+    n_pair = ["dummy:ota.XM1.a", "ota.XM1.a", "ota.XM2.a", "ota.XM2.b", "ota.XM1.b", "dummy:ota.XM1.a"]
+    n_aux = ota(["XMSP", "XMSN", "XMC7", "XMC8", "XMP9", "XMB", "XMN1", "XMP1", "XMP7", "XMP8"])
+    n_out = interleave("ota.XM7", "ota.XM8")
     c_comp = [ota(["XCCP", "XCCN"])]
 
     r1 = ["dummy:XRP1", "XRP1", "XRN1", "XRN2", "XRP2", "XRP3", "XRN3", "XRN4", "XRP4", "dummy:XRP1"]
@@ -413,8 +413,10 @@ def plan():
     c_dac = [dac(["XCF", "XCT"])]
 
     return [
-        ([("res", r_sense, None), ("mos", [(p_ota, "vdd")], True), ("res", r_zero, None)],
-         [("cap", c_sense, "vss"), ("mos", [(n_ota, "vss")], False), ("cap", c_comp, "vss")]),
+        ([("res", r_sense, None), ("mos", [(p_small, "vdd")], True), ("mos", [(p_load, "vdd")], True),
+          ("mos", [(p_out, "vdd")], True), ("res", r_zero, None)],
+         [("cap", c_sense, "vss"), ("mos", [(n_small, "vss")], False), ("mos", [(n_pair, "vss")], False),
+          ("mos", [(n_aux, "vss")], False), ("mos", [(n_out, "vss")], False), ("cap", c_comp, "vss")]),
         ([("res", r1, None)], [("cap", c1, "vss")]),
         ([("mos", p_dac, True)], [("mos", [(n_switch, "vss")], False)]),
         ([("res", r_dac, None)], [("mos", [(n_unit, "vss")], False)]),
@@ -511,14 +513,21 @@ def build(out):
         placed_pins = [(snap(px), snap(py + trans.disp.y), net) for px, py, net in pins]
         tracks_top = min([box.bottom] + [p[1] - 0.4 for p in pins]) + trans.disp.y - 0.8
 
-        nets = sorted({p[2] for p in placed_pins}, key=lambda n: min(p[0] for p in placed_pins if p[2] == n))
-        nets += sorted(row_nets(lower) - set(nets))
+        # nets of the upper row only, then nets of both rows, then nets of the lower row only
+        upper_nets = {p[2] for p in placed_pins}
+        lower_pins = []
+        if lower:
+            cell_b, lower_pins = draw_row(layout, f"int1_row{index}b", lower, devices, local)
+        lower_nets = {p[2] for p in lower_pins}
+        first_x = lambda n: min([p[0] for p in placed_pins + lower_pins if p[2] == n])
+        nets = (sorted(upper_nets - lower_nets, key=first_x) + sorted(upper_nets & lower_nets, key=first_x)
+                + sorted(lower_nets - upper_nets, key=first_x))
         track_y = {net: snap(tracks_top - i * TRACK_PITCH) for i, net in enumerate(nets)}
         tracks_bottom = tracks_top - (len(nets) - 1) * TRACK_PITCH
         y_after = tracks_bottom
 
         if lower:
-            cell, pins = draw_row(layout, f"int1_row{index}b", lower, devices, local)
+            cell, pins = cell_b, lower_pins
             box = cell.dbbox()
             flipped_top = max([-box.bottom] + [-p[1] + 0.4 for p in pins])
             trans = db.DTrans(GRID / 2, tracks_bottom - 0.8 - flipped_top) * db.DTrans.M0
