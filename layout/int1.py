@@ -375,16 +375,16 @@ def plan():
     # the left end of both rows, because every femtofarad on cms and nb costs common-mode margin
     r_sense = (["dummy:ota.XRSP1"] + [f"ota.XRSP{i}" for i in range(1, 9)]
                + [f"ota.XRSN{i}" for i in range(8, 0, -1)] + ["dummy:ota.XRSP1"])
-    p_small = ota(["XMC5", "XMC6", "XMC3", "XMC4", "XMP5", "XMS0", "XMP2"])
+    p_small = ota(["XMC5", "XMC6", "XMC3", "XMC4", "XMP5", "XMS0", "XMP2", "XMP3", "XMP4"])
     p_load = ota(["XMPB"]) + ["dummy:ota.XM3.a", "ota.XM3.a", "ota.XM4.a", "ota.XM4.b", "ota.XM3.b",
                               "dummy:ota.XM3.a"]
-    p_out = ota(["XMP3", "XMP4"]) + interleave("ota.XM5", "ota.XM6") + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d"])
+    p_out = interleave("ota.XM5", "ota.XM6") + ota(["XMPS.a", "XMPS.b", "XMPS.c", "XMPS.d"])
     r_zero = ota(["XRZP", "XRZN"])
     c_sense = [ota(["XCSP", "XCSN"])]
-    n_small = ota(["XMC1", "XMC0", "XMC2", "XMD", "XMDC", "XMP6", "XM0C1", "XM0C2", "XM0F1", "XM0F2",
-                   "XM0C3", "XM0C4"])
+    n_small = ota(["XMC7", "XMC8", "XMP9", "XMC1", "XMC0", "XMC2", "XMD", "XMDC", "XMP6",
+                   "XM0C1", "XM0C2", "XM0F1", "XM0F2", "XM0C3", "XM0C4"])
     n_pair = ["dummy:ota.XM1.a", "ota.XM1.a", "ota.XM2.a", "ota.XM2.b", "ota.XM1.b", "dummy:ota.XM1.a"]
-    n_aux = ota(["XMSP", "XMSN", "XMC7", "XMC8", "XMP9", "XMB", "XMN1", "XMP1", "XMP7", "XMP8"])
+    n_aux = ota(["XMSP", "XMSN", "XMB", "XMN1", "XMP1", "XMP7", "XMP8"])
     n_out = interleave("ota.XM7", "ota.XM8")
     c_comp = [ota(["XCCP", "XCCN"])]
 
