@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout mod noise signoff clean
+.PHONY: all build check layout plot mod noise signoff clean
 
 all: build
 
@@ -17,6 +17,9 @@ layout: build/int1.gds
 build/int1.gds: layout/int1.py blocks/int1.spice blocks/ota1.spice blocks/dac1.spice
 	mkdir -p build
 	$(PYTHON_EXE) layout/int1.py $@
+
+plot: build/int1.gds
+	klayout -b -r layout/plot_int1.py -rd gds=build/int1.gds -rd png=doc/int1_layout.png
 
 # TESTS
 check: build
