@@ -130,7 +130,7 @@ class Canvas:
 PIN_DROP = 1.7
 
 
-def mosfet(cv, x_left, y0, dev):
+def mosfet(cv, x_left, y0, dev, rail, rail_y):
     w, l = dev["params"]["w"], dev["params"]["l"]
     drain, gate, source, _ = dev["nets"]
     pmos = dev["model"].startswith("sky130_fd_pr__pfet")
@@ -167,18 +167,23 @@ def mosfet(cv, x_left, y0, dev):
     # source and drain
     cuts = column(y0, y0 + w, 0.17, 0.34, 0.06)
     mcons = column(y0, y0 + w, 0.17, 0.36, 0.06)
-    for xc, pin in ((xs, source_pin), (xd, drain_pin)):
+    pins = [(gate_pin, y_pin, gate)]
+    for xc, pin, net in ((xs, source_pin, source), (xd, drain_pin, drain)):
         for y in cuts:
             cv.square("licon", xc, y, 0.17)
         for y in mcons:
             cv.square("mcon", xc, y, 0.17)
         cv.box("li", xc - 0.085, min(cuts[0], mcons[0]) - 0.185, xc + 0.085, max(cuts[-1], mcons[-1]) + 0.185)
+
+        # a terminal on the row's rail goes straight up to the tap strip
+        if net == rail:
+            cv.box("met1", xc - 0.13, mcons[0] - 0.145, xc + 0.13, rail_y)
+            continue
         cv.box("met1", xc - 0.13, y_jog - 0.13, xc + 0.13, mcons[-1] + 0.145)
         cv.box("met1", min(xc, pin) - 0.13, y_jog - 0.13, max(xc, pin) + 0.13, y_jog + 0.13)
         cv.box("met1", pin - 0.13, y_pin - 0.165, pin + 0.13, y_jog + 0.13)
         cv.via1(pin, y_pin)
-
-    pins = [(source_pin, y_pin, source), (gate_pin, y_pin, gate), (drain_pin, y_pin, drain)]
+        pins.append((pin, y_pin, net))
     return pins, drain_pin + 0.6
 
 
@@ -190,7 +195,7 @@ def tap_strip(cv, x1, x2, y, pmos):
     for x in column(x1, x2, 0.17, 0.36, 0.12):
         cv.square("mcon", x, y, 0.17)
     cv.box("li", x1 + 0.03, y - 0.085, x2 - 0.03, y + 0.085)
-    cv.box("met1", x1, y - 0.15, x2, y + 0.15)
+    cv.box("met1", x1, y - 0.3, x2, y + 0.3)
 
 
 def tap_column(cv, x, y1, y2, pmos):
@@ -274,10 +279,11 @@ def mos_group(cv, devices, segments, pmos):
             if dev["nets"][3] != bulk:
                 sys.exit(f"int1.py: {name} has bulk {dev['nets'][3]}, its row is on {bulk}")
             w = dev["params"]["w"]
-            top = y0 + height - w
+            # in a tall row the devices hang from the tap strip (LU.2, LU.3), else they line up on the pins
+            top = y0 + height - w if height > 12 else y0
             if w > 12:
                 x = tap_column(cv, x, top, tap_y, pmos)
-            device_pins, x = mosfet(cv, x, top, dev)
+            device_pins, x = mosfet(cv, x, top, dev, bulk, tap_y)
             pins += device_pins
             if w > 12 and dev["params"]["l"] > 8:
                 x = tap_column(cv, x, top, tap_y, pmos)
@@ -513,14 +519,16 @@ def build(out):
         placed_pins = [(snap(px), snap(py + trans.disp.y), net) for px, py, net in pins]
         tracks_top = min([box.bottom] + [p[1] - 0.4 for p in pins]) + trans.disp.y - 0.8
 
-        # nets of the upper row only, then nets of both rows, then nets of the lower row only
+        # nets of the upper row only, then nets of both rows (those with more pins above first), then
+        # nets of the lower row only
         upper_nets = {p[2] for p in placed_pins}
         lower_pins = []
         if lower:
             cell_b, lower_pins = draw_row(layout, f"int1_row{index}b", lower, devices, local)
         lower_nets = {p[2] for p in lower_pins}
         first_x = lambda n: min([p[0] for p in placed_pins + lower_pins if p[2] == n])
-        nets = (sorted(upper_nets - lower_nets, key=first_x) + sorted(upper_nets & lower_nets, key=first_x)
+        share = lambda n: (sum(p[2] == n for p in lower_pins) - sum(p[2] == n for p in placed_pins), first_x(n))
+        nets = (sorted(upper_nets - lower_nets, key=first_x) + sorted(upper_nets & lower_nets, key=share)
                 + sorted(lower_nets - upper_nets, key=first_x))
         track_y = {net: snap(tracks_top - i * TRACK_PITCH) for i, net in enumerate(nets)}
         tracks_bottom = tracks_top - (len(nets) - 1) * TRACK_PITCH
