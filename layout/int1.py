@@ -23,7 +23,7 @@ GRID = 1.2
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 STRAP = 0.3
-SPINE_ORDER = ["ota.cms", "ota.o1n", "ota.o1p", "gp", "gn", "sump", "sumn", "outp", "outn", "dac.tail", "vcm", "ib"]
+SPINE_ORDER = ["gp", "vss", "gn", "sump", "vdd", "sumn", "outp", "pd", "outn", "dac.tail", "vcm", "ib"]
 
 
 # NETLIST
