@@ -1,5 +1,3 @@
-"""First integrator int1 (OTA1, DAC1, R1, C1 and reset switches), drawn flat with klayout.db."""
-
 import sys
 from pathlib import Path
 
@@ -31,6 +29,8 @@ def read_subckts(paths):
     subckts = {}
     for path in paths:
         name = None
+        if not (ROOT / path).is_file():
+            sys.exit(f"int1.py: {path} not found")
         for line in (ROOT / path).read_text().splitlines():
             line = line.split("$")[0].strip()
             if not line or line.startswith("*"):
@@ -59,8 +59,11 @@ def flatten(subckts, top):
             if model in subckts:
                 walk(model, name[1:].lower() + ".", dict(zip(subckts[model]["ports"], nets)))
                 continue
-            devices[name] = {"model": model, "nets": nets,
-                             "params": {k.lower(): float(v) for k, v in params.items()}}
+            try:
+                values = {k.lower(): float(v) for k, v in params.items()}
+            except ValueError:
+                sys.exit(f"int1.py: {name} has a parameter that is not a plain number: {' '.join(words)}")
+            devices[name] = {"model": model, "nets": nets, "params": values}
 
     walk(top, "", {p: p for p in subckts[top]["ports"]})
     return devices

@@ -1,8 +1,8 @@
 # Writes doc/int1_layout.png from build/int1.gds (make plot, KLayout in batch mode):
 #   klayout -b -r layout/plot_int1.py -rd gds=build/int1.gds -rd png=doc/int1_layout.png
+import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # COLOURS
@@ -13,10 +13,19 @@ LAYERS = [
     ((71, 20), 0x45818e, "met4"),
 ]
 
+
+def fail(message):
+    # klayout -b swallows SystemExit, so leave with a status of our own
+    print(f"plot_int1.py: {message}", file=sys.stderr)
+    os._exit(1)
+
+
 gds = globals().get("gds")
 png = globals().get("png")
 if not gds or not png:
-    sys.exit("plot_int1.py: give -rd gds=LAYOUT -rd png=IMAGE")
+    fail("give -rd gds=LAYOUT -rd png=IMAGE")
+if not os.path.isfile(gds):
+    fail(f"{gds} not found, run make layout first")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -108,3 +108,33 @@ Each failure met while designing the first transistor cut, with its cause and fi
   small was not traced. With en low every flop but the en synchronizer is held cleared, so the pd
   bench keeps the default tolerance and took 12 minutes under full load (run B) and 24.0 and 24.6
   minutes in the whole CI runs D and E (runs/ci_times.md).
+
+## Layout of the first integrator
+
+The runs below are `signoff run signoff/int1.toml --only drc,lvs,pex` and `signoff sim` of int1_ac on
+the extracted layout, at ff_hot unless named. The margins are those that int1_ac prints (pm_deg and
+pm_cm_deg), which the rows pm1 and pm1_cm of the main configuration read.
+
+- **Resistor implant too narrow.** The 0.35 um resistors failed rpm.1a, because the RPM layer drawn
+  0.29 um around the body is under its 1.27 um minimum width. RPM is now at least 1.27 um wide.
+- **Latch-up distance.** Magic's LU.2 and LU.3 flagged every diffusion more than 15 um from a
+  contacted tap, since the only tap was a strip along the top of each row and the rows are up to
+  30 um tall. Devices in tall rows now hang from the strip, devices wider than 12 um get a contacted
+  tap column on their left, and long ones (L over 8 um) one on their right too. A bare tap column
+  without contacts does not count for Magic.
+- **Tap column contacts and implants.** The column's li ended 0.015 um past its last contact (li.5),
+  and two columns side by side left 0.15 um between their implants (nsdm.1). The li now ends 0.1 um
+  past the contact, and a column's implant spans its whole pitch so that neighbours merge.
+- **The first cut wrecked the common-mode margin.** Its wiring came to 8.4 pF, ugf1 fell to 27.3 MHz
+  and pm_cm_deg to 5 deg at ff_hot (60.4 deg on the schematic). Every net had its own track under
+  its row and a spine up to 700 um long at the right edge, so cms, nb and cd carried 150 to 200 fF.
+  Removing the extracted capacitance of single nets from the netlist showed that 20 fF on cms or
+  15 fF on cd costs the common-mode loop 3 to 4 deg. Two rows now share each channel, with the row
+  below mirrored and shifted by half a pin pitch so that their straps never meet. The OTA is one
+  channel, with the sense resistors, sense capacitors and the CMFB devices at the left end of both
+  rows, small devices line up on their pins, terminals on a rail go straight up to the tap strip,
+  and the spines run on the left, short ones first. The CMFB nodes now carry 8 to 20 fF, the wiring
+  3.8 pF, and pm_cm_deg is 46.5 deg at ff_hot with the deck's own wire loads.
+- **MIM top plate counted twice.** Magic extracts met4 over met3 at 84 aF/um2 even where capm lies
+  between them, so a full met4 top plate put 41 fF of wiring across every 1 pF unit, 411 fF between
+  sump and outn in all. Each unit's top plate is now reached through one 1 um met4 strap.
