@@ -129,11 +129,11 @@ pm_cm_deg), which the rows pm1 and pm1_cm of the main configuration read.
   and pm_cm_deg to 5 deg at ff_hot (60.4 deg on the schematic). Every net had its own track under
   its row and a spine up to 700 um long at the right edge, so cms, nb and cd carried 150 to 210 fF.
   Removing the extracted capacitance of single nets from the netlist showed that 20 fF on cms costs
-  the common-mode loop about 3.5 deg and 15 fF on cd about 2.5 deg. Two rows now share each channel, with the row
-  below mirrored and shifted by half a pin pitch so that their straps never meet. The OTA is one
-  channel, with the sense resistors, sense capacitors and the CMFB devices at the left end of both
-  rows, small devices line up on their pins, terminals on a rail go straight up to the tap strip,
-  and the spines run on the left. The CMFB nodes now carry 7 to 19 fF and the wiring 3.8 pF.
+  the common-mode loop about 3.5 deg and 15 fF on cd about 2.5 deg. Two rows now share each
+  channel, with the row below mirrored and shifted by half a pin pitch so that their straps never
+  meet. The OTA is one channel, with the sense resistors, sense capacitors and the CMFB devices at
+  the left end of both rows. Small devices line up on their pins, terminals on a rail go straight up
+  to the tap strip, and the spines run on the left. The CMFB nodes now carry 7 to 19 fF and the wiring 3.8 pF.
   pm_cm_deg is 46.3 deg at ff_hot with the deck's own wire loads and 47.8 deg without them.
 - **MIM top plate counted twice.** Magic extracts met4 over met3 at 84 aF/um2 even where capm lies
   between them, so a full met4 top plate put 41 fF of wiring across every 1 pF unit, 411 fF between
