@@ -61,7 +61,7 @@ XR1d r1c r1n 0 sky130_fd_pr__res_high_po_0p69 L=52
 .control
 set num_threads=1
 option method=gear
-save vdda vddb i(vo1pa) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb)
+save vdda vddb i(vo1pa) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb) v(vcma)
 tran 5n 30u 0 20n
 
 * SETTLED VALUES
@@ -77,6 +77,8 @@ meas tran ib1r avg i(vib1b) from=26u to=30u > /dev/null
 meas tran id1r avg i(vid1b) from=26u to=30u > /dev/null
 meas tran id2r avg i(vid2b) from=26u to=30u > /dev/null
 meas tran o1p avg i(vo1pa) from=26u to=30u > /dev/null
+meas tran vcm_run avg v(vcma) from=26u to=30u > /dev/null
+meas tran vcm_off avg v(vcma) from=2u to=4.9u > /dev/null
 
 * START-UP: LAST TIME OUTSIDE 5 % OF THE SETTLED CURRENT
 let t_ib_en = vecmax(time*(abs(i(vib1a)-ib1) gt 0.05*ib1))
@@ -139,6 +141,8 @@ let idac2_ua = id2*1e6
 let i1r1_v = id1*r1
 let ibias_ua = idd*1e6
 let ipd_bias_ua = ipd*1e6
+let vcm_err_mv = 1000*(vcm_run - vddv/2)
+let vcm_pd_mv = 1000*vcm_off
 echo "start_us = $&start_us"
 echo "start_en_us = $&start_en_us"
 echo "start_ramp_us = $&start_ramp_us"
@@ -152,6 +156,8 @@ echo "idac2_ua = $&idac2_ua"
 echo "i1r1_v = $&i1r1_v"
 echo "ibias_ua = $&ibias_ua"
 echo "ipd_bias_ua = $&ipd_bias_ua"
+echo "vcm_err_mv = $&vcm_err_mv"
+echo "vcm_pd_mv = $&vcm_pd_mv"
 echo "vdd_ok_v = $&vdd_ok"
 echo "ok_low_max_v = $&ok_low"
 .endc

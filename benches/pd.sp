@@ -15,10 +15,20 @@ Cready ready 0 20f
 
 .control
 set num_threads=1
-save vdd#branch v(ready)
+save vdd#branch bdrvp#branch bdrvn#branch v(ready)
 tran 10n 20u
-meas tran ipd avg vdd#branch from=10u to=20u > /dev/null
-let ipd_ua = -1e6*ipd
-print ipd_ua
+
+* SUPPLY AND INPUT CURRENTS
+* The in-amp drives inp and inn from its own supply, so a current either way through them is
+* drawn by the macro and is added to the supply current.
+meas tran ivdd avg vdd#branch from=10u to=20u > /dev/null
+meas tran iinp avg bdrvp#branch from=10u to=20u > /dev/null
+meas tran iinn avg bdrvn#branch from=10u to=20u > /dev/null
+let ipd_vdd_ua = -1e6*ivdd
+let ipd_inp_ua = -1e6*iinp
+let ipd_inn_ua = -1e6*iinn
+let ipd_in_ua = abs(ipd_inp_ua) + abs(ipd_inn_ua)
+let ipd_ua = ipd_vdd_ua + ipd_in_ua
+print ipd_ua ipd_vdd_ua ipd_in_ua ipd_inp_ua ipd_inn_ua
 .endc
 .end

@@ -57,7 +57,11 @@ XPB1 ib_ota1 npo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=72 ad=20.88 as=20.88 
 XPB2 ib_ota2 npo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * COMMON-MODE DIVIDER
-XVT1 vdd nt1 vss sky130_fd_pr__res_high_po_0p69 L=52 $ 2 x 200 kOhm, 100 kOhm at vcm
+* The switch heads the divider, so vcm falls to vss in power-down, where the OTA outputs and,
+* through the reset switches, the summing nodes already sit. The driver follows vcm, and no
+* current then flows through the input resistors.
+XVP ntop pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 4 mV drop, so vcm sits 2 mV below vdd/2
+XVT1 ntop nt1 vss sky130_fd_pr__res_high_po_0p69 L=52 $ 2 x 200 kOhm, 100 kOhm at vcm
 XVT2 nt1 nt2 vss sky130_fd_pr__res_high_po_0p69 L=52
 XVT3 nt2 nt3 vss sky130_fd_pr__res_high_po_0p69 L=52
 XVT4 nt3 nt4 vss sky130_fd_pr__res_high_po_0p69 L=52
@@ -72,8 +76,7 @@ XVB4 nv3 nv4 vss sky130_fd_pr__res_high_po_0p69 L=52
 XVB5 nv4 nv5 vss sky130_fd_pr__res_high_po_0p69 L=52
 XVB6 nv5 nv6 vss sky130_fd_pr__res_high_po_0p69 L=52
 XVB7 nv6 nv7 vss sky130_fd_pr__res_high_po_0p69 L=52
-XVB8 nv7 nvbot vss sky130_fd_pr__res_high_po_0p69 L=52
-XVN nvbot pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vcm rises to vdd in pd
+XVB8 nv7 vss vss sky130_fd_pr__res_high_po_0p69 L=52
 
 * SUPPLY CHECK
 * XNZ outruns XPZ once 0.69 vdd exceeds its Vgs plus a PTAT drop, near vdd = 1.4 V.
