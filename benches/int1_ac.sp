@@ -3,15 +3,20 @@ int1 loop gain through a differential Tian probe, common-mode step
 
 * SUPPLIES AND CONTROL
 Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
 Vmid mid 0 {vdd/2}
-Iib vbench ib 10u
-Iref vbench iref 4u
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Vrst rst 0 0
 Vq q 0 {vdd}
 Vqb qb 0 0
+
+* BIAS
+* The OTA and DAC currents come from the bias block, so each corner runs on the chip's own
+* currents. Its other outputs carry the loads that OTA2 and DAC2 put on them.
+Xbias vdd 0 pd pdb ib ib2 iref iref2 vcm_bias bias_ok bias
+XLIB2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdac2 vdd 0 pd pdb iref2 q qb mid mid dac2
+Cvcm vcm_bias 0 10p
 
 * REFERENCE WITH STEP
 * The step enters through 1 kOhm rather than the 100 kOhm of the bias divider, so the gate

@@ -3,16 +3,21 @@ int1 input-referred offset with DAC1 held in each state
 
 * SUPPLIES AND CONTROL
 Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
 Vmid mid 0 {vdd/2}
 Rvcm mid vcm 100k
-Iib vbench ib 10u
-Iref vbench iref 4u
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Vrst rst 0 0
 Vq q 0 {vdd}
 Vqb qb 0 0
+
+* BIAS
+* The OTA and DAC currents come from the bias block, which draws its own mismatch in each sample.
+* Its other outputs carry the loads that OTA2 and DAC2 put on them.
+Xbias vdd 0 pd pdb ib ib2 iref iref2 vcm_bias bias_ok bias
+XLIB2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdac2 vdd 0 pd pdb iref2 q qb mid mid dac2
+Cvcm vcm_bias 0 10p
 
 * INPUT FROM THE SERVO
 * The servo moves the differential input until outp - outn is zero. Its loop gain is the

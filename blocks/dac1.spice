@@ -27,8 +27,8 @@ XFD2 fd2 pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 
 XBY ng filter_on iref iref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBD ng filter_off ng iref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy takes back the bypass charge
 XLK ng iref iref iref sky130_fd_pr__pfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, keeps ng defined at DC
-* ng must stay well above the steered gates in capacitance, since a floating gate lets the units lose their degeneration.
-XCF ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ about 2 pF
+* XCF is smaller than the gate of the six units on ng (5.2 pF of cgg at tt). Their source degeneration bootstraps most of it, so ng holds about 4.1 pF in all.
+XCF ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ about 2.1 pF
 
 * STEERED SOURCE
 XNS1 tail ng ns1 vss sky130_fd_pr__nfet_01v8 L=20 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -30,7 +30,7 @@ XCCP zp outp sky130_fd_pr__cap_mim_m3_1 W=24 L=24 $ 1.2 pF
 XCCN zn outn sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 
 * COMMON-MODE SENSE
-XRSP1 outp sp1 vss sky130_fd_pr__res_high_po_0p35 L=45 $ 340 kOhm a side keeps the second-stage gain
+XRSP1 outp sp1 vss sky130_fd_pr__res_high_po_0p35 L=45 $ 366 kOhm a side at tt (342 to 392 over corners) keeps the second-stage gain
 XRSP2 sp1 sp2 vss sky130_fd_pr__res_high_po_0p35 L=45
 XRSP3 sp2 sp3 vss sky130_fd_pr__res_high_po_0p35 L=45
 XRSP4 sp3 sp4 vss sky130_fd_pr__res_high_po_0p35 L=45

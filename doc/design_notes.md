@@ -54,7 +54,7 @@ Each failure met while designing the first transistor cut, with its cause and fi
   sit on a quiet bias.
 - **Gain loss at ff_hot.** The LVT output device's Vth of 0.15 V put the first-stage loads into
   triode and gain fell to 46 dB. Loads at W/L 56/4, output devices at L=0.8 and sense resistors of
-  340 kOhm a side fixed it.
+  about 366 kOhm a side at tt (342 kOhm at ff_hot) fixed it.
 - **Output CM up to 67 mV low.** Narrow-width Vth shift and channel-length modulation at the tail
   spoiled the mirror ratios. Unit-width mirrors and a self-cascoded CMFB diode fixed it.
 - **The OTA did not wake from power-down.** With the outputs pulled to vss the pair was off and the
