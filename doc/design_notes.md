@@ -21,6 +21,13 @@ Each failure met while designing the first transistor cut, with its cause and fi
 - **Supply sensitivity.** With L=4 mirrors I1 R1 moved 21 %/V. L=8 mirrors bring it to 7 %/V.
 - **Ringing in the bench.** Trapezoidal integration toggled the OTA bias by 5 %. The bias bench runs
   with gear integration.
+- **Input current in power-down.** The divider's foot switch let vcm rise to vdd, and the in-amp
+  followed it, while the reset switches held the summing nodes at the OTA outputs near vss. About
+  21 uA a side flowed through R1 at ff_hot (pd bench, 46.7 uA in all with 4.25 uA from vdd), and
+  the bench had averaged the vdd current only. The switch is now a PMOS at the top of the divider,
+  so vcm, the summing nodes and the integrator outputs all sit at vss in power-down, and the pd
+  bench adds the currents through inp and inn to ipd_ua. It reads 4.25 uA, of which 0.15 nA
+  flows through the inputs.
 
 ## DACs
 
