@@ -39,6 +39,19 @@ def dc_error_pct(results, full_scale=FULL_SCALE_V):
     return max(100.0 * abs(d - vin / full_scale) for vin, d in results)
 
 
+def mid_error_pct(results):
+    """100*|D(middle) - the line through the two end densities at the middle input|.
+
+    With inputs -v, 0 and +v this is 100*|D(0) - (D(+v) + D(-v))/2|, the bow of the transfer.
+    """
+    inputs = sorted(results)
+    if len(inputs) != 3 or len({vin for vin, _ in inputs}) != 3:
+        raise RecordError(f"mid-scale error needs densities at three distinct inputs, got {len(inputs)}")
+    (low, d_low), (middle, d_middle), (high, d_high) = inputs
+    line = d_low + (d_high - d_low) * (middle - low) / (high - low)
+    return 100.0 * abs(d_middle - line)
+
+
 def settle_error_pct(bits, count=DENSITY_CLOCKS):
     """100*|D of the first `count` bits - D of the next `count` bits|."""
     bits = np.asarray(bits)
@@ -128,9 +141,22 @@ def valid_bits(record, vdd, first_edge, period, guard=2e-9):
     Returns (ready time, bits). dout changes on the falling edge, ready just after a rising edge, so
     both are stable at the sample instants.
     """
+    ready_time, instants = valid_instants(record, vdd, first_edge, period, guard)
+    return ready_time, sample_logic(record["time"], record["dout"], instants, vdd)
+
+
+def drive_bits(record, vdd, first_edge, period, guard=2e-9):
+    """The DAC drive q at the falling edge that registers each valid bit, one level per bit of valid_bits."""
+    if "q" not in record:
+        raise RecordError("the record has no DAC drive q")
+    _, instants = valid_instants(record, vdd, first_edge, period, guard)
+    return sample_logic(record["time"], record["q"], instants + guard - period / 2, vdd)
+
+
+def valid_instants(record, vdd, first_edge, period, guard):
     time = record["time"]
     edges = first_edge + period * np.arange(int((time[-1] - first_edge) / period) + 1)
-    instants = edges[(edges - guard > time[0]) & (edges <= time[-1])] - guard
+    instants = edges[(edges - guard - period / 2 > time[0]) & (edges <= time[-1])] - guard
     ready = sample_logic(time, record["ready"], instants, vdd)
     if not ready.any():
         raise RecordError("ready never rose")
@@ -138,4 +164,4 @@ def valid_bits(record, vdd, first_edge, period, guard=2e-9):
     if not ready[start:].all():
         raise RecordError("ready fell after it rose")
     ready_time = crossing_time(time, record["ready"], vdd / 2)
-    return ready_time, sample_logic(time, record["dout"], instants[start:], vdd)
+    return ready_time, instants[start:]

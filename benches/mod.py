@@ -5,10 +5,12 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, average,
-                                dc_error_pct, density, read_wrdata, valid_bits)
+                                dc_error_pct, density, drive_bits, mid_error_pct, read_wrdata, valid_bits)
 
 INPUTS_V = (-0.4, 0.0, 0.4)
 ENABLE = 1e-6
@@ -24,19 +26,16 @@ Vdd vdd 0 {{vdd}}
 .include {root}/blocks/int2.spice
 .include {root}/blocks/baudwake.spice
 .include {root}/benches/driver.spice
+.include {root}/benches/edge_steps.spice
 Xdut vdd 0 inp inn vcm clk en dout ready baudwake
 Cdout dout 0 20f
 Cready ready 0 20f
 
-* The default charge tolerance (10 fC) exceeds the charge on the standard cells' inner nodes, so
-* the step control passes over them and the counter's flops race at the clock edges. 0.1 fC fixes it.
-.option chgtol=1e-16
-
 .control
 set num_threads=1
-save v(en) v(ready) v(dout) vdd#branch
+save v(en) v(ready) v(dout) vdd#branch v(xdut.q)
 tran 10n {stop}
-wrdata top.txt v(en) v(ready) v(dout) vdd#branch
+wrdata top.txt v(en) v(ready) v(dout) vdd#branch v(xdut.q)
 .endc
 .end
 """
@@ -67,10 +66,16 @@ def start(env, vin):
 
 
 def measure(folder, vdd):
-    record = read_wrdata(os.path.join(folder, "top.txt"), ["en", "ready", "dout", "idd"])
+    record = read_wrdata(os.path.join(folder, "top.txt"), ["en", "ready", "dout", "idd", "q"])
     if record["time"][-1] < 0.999 * STOP:
         raise RecordError(f"{folder}: transient stopped at {record['time'][-1]:.4g} s")
     ready_time, bits = valid_bits(record, vdd, FIRST_EDGE, PERIOD)
+
+    # A bit that the DAC did not carry makes the density wrong by up to 1.5 % FS, so such a record fails.
+    drive = drive_bits(record, vdd, FIRST_EDGE, PERIOD)[:DENSITY_CLOCKS]
+    wrong = np.nonzero(drive != bits[:DENSITY_CLOCKS])[0]
+    if wrong.size:
+        raise RecordError(f"{folder}: dout differs from the DAC drive q at bits {list(wrong)} after ready")
     window = (ready_time, ready_time + DENSITY_CLOCKS * PERIOD)
     supply = -average(record["time"], record["idd"], *window)
     return density(bits), supply
@@ -95,6 +100,7 @@ def main():
         supplies.append(supply)
         print(f"density_{run_name(vin)[4:]} = {value:.5f}")
     print(f"dc_err_pct = {dc_error_pct(results):.4f}")
+    print(f"mid_err_pct = {mid_error_pct(results):.4f}")
     print(f"idd_ma = {1e3 * max(supplies):.4f}")
 
 

@@ -5,19 +5,16 @@ Vdd vdd 0 {vdd}
 .include $ROOT/blocks/int2.spice
 .include $ROOT/blocks/baudwake.spice
 .include $ROOT/benches/driver.spice
+.include $ROOT/benches/edge_steps.spice
 Xdut vdd 0 inp inn vcm clk en dout ready baudwake
 Cdout dout 0 20f
 Cready ready 0 20f
 
-* The default charge tolerance (10 fC) exceeds the charge on the standard cells' inner nodes, so
-* the step control passes over them and the counter's flops race at the clock edges. 0.1 fC fixes it.
-.option chgtol=1e-16
-
 .control
 set num_threads=1
-save v(en) v(ready) v(dout) v(vcm)
+save v(en) v(ready) v(dout) v(vcm) v(xdut.q)
 * en rises at 1 us; ready is due 92 clocks later, then 512 bits are judged
 tran 10n 122u
-wrdata wake.txt v(en) v(ready) v(dout) v(vcm)
+wrdata wake.txt v(en) v(ready) v(dout) v(vcm) v(xdut.q)
 .endc
 .end

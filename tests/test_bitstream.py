@@ -8,8 +8,9 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from analysis.bitstream import (RecordError, average, crossing_time, dc_error_pct, density, read_wrdata,
-                                sample_logic, settle_error_pct, triangular_weights, valid_bits)
+from analysis.bitstream import (RecordError, average, crossing_time, dc_error_pct, density, drive_bits,
+                                mid_error_pct, read_wrdata, sample_logic, settle_error_pct, triangular_weights, valid_bits)
+from analysis.ideal_loop import loop_bits, window_density
 
 PERIOD = 195.3125e-9
 FIRST_EDGE = 20.5e-9
@@ -68,6 +69,24 @@ def test_dc_error_picks_worst_in_both_orders():
         dc_error_pct([])
 
 
+def test_mid_error_against_the_line_through_the_ends():
+    # the ends put the line at -0.01 for 0 V, so a swapped sign would read 0 and a lost half 4
+    results = [(-0.4, -0.52), (0.0, 0.01), (0.4, 0.50)]
+    assert mid_error_pct(results) == pytest.approx(2.0)
+    assert mid_error_pct(results[::-1]) == pytest.approx(2.0)
+    assert mid_error_pct([results[1], results[2], results[0]]) == pytest.approx(2.0)
+    assert mid_error_pct([(-0.4, -0.5), (0.0, 0.0), (0.4, 0.5)]) == pytest.approx(0.0)
+
+
+def test_mid_error_needs_three_inputs():
+    with pytest.raises(RecordError):
+        mid_error_pct([(-0.4, -0.5), (0.4, 0.5)])
+    with pytest.raises(RecordError):
+        mid_error_pct([(-0.4, -0.5), (0.4, 0.5), (0.4, 0.49)])
+    with pytest.raises(RecordError):
+        mid_error_pct([])
+
+
 def test_settle_error():
     settled = first_order_bits(0.5, 512)
     assert settle_error_pct(settled) < 0.5
@@ -75,6 +94,26 @@ def test_settle_error():
     assert settle_error_pct(stepped) == pytest.approx(50.0, abs=0.5)
     with pytest.raises(RecordError):
         settle_error_pct(np.ones(511, int))
+
+
+# IDEAL LOOP
+
+def test_ideal_loop_idles_in_its_known_pattern():
+    # from empty integrators the first decision is 1 and the loop falls into 1001 at once
+    assert list(loop_bits(0.0, 12)) == [1, 0, 0, 1] * 3
+
+
+@pytest.mark.parametrize("level", [-0.5, -0.013, 0.0, 0.21, 0.5])
+@pytest.mark.parametrize("k2", [1.25, 1.5, 2.0])
+def test_ideal_loop_density_tracks_the_level(level, k2):
+    assert window_density(level, 30, k2=k2, settle=1) == pytest.approx(level, abs=0.0004)
+
+
+def test_ideal_loop_rejects_bad_input():
+    with pytest.raises(RecordError):
+        loop_bits(1.2, 10)
+    with pytest.raises(RecordError):
+        loop_bits(0.1, 10, first_bit=2)
 
 
 # RECORDS
@@ -169,6 +208,42 @@ def test_valid_bits_recover_the_stream():
     assert list(sampled[:50]) == list(bits[20:70])
 
 
+def with_drive(record, bits, vdd=1.8):
+    """Add q, changing 7 ns after each rising edge to the bit that the next falling edge registers."""
+    time = record["time"]
+    steps = [0.0]
+    levels = [0.0]
+    for index, bit in enumerate(bits):
+        change = FIRST_EDGE + index * PERIOD + 7e-9
+        steps += [change, change + 0.2e-9]
+        levels += [levels[-1], vdd * bit]
+    record["q"] = np.interp(time, steps, levels)
+    return record
+
+
+def test_drive_bits_follow_the_registered_bits():
+    rng = np.random.default_rng(11)
+    bits = rng.integers(0, 2, 120)
+    record = with_drive(synthetic_top(bits, ready_edge=20), bits)
+    _, sampled = valid_bits(record, 1.8, FIRST_EDGE, PERIOD)
+    drive = drive_bits(record, 1.8, FIRST_EDGE, PERIOD)
+    assert len(drive) == len(sampled)
+    assert list(drive) == list(sampled)
+
+    # a DAC pulse that dout does not show is found at its own clock
+    flipped = bits.copy()
+    flipped[40] = 1 - flipped[40]
+    record = with_drive(synthetic_top(bits, ready_edge=20), flipped)
+    drive = drive_bits(record, 1.8, FIRST_EDGE, PERIOD)
+    assert list(np.nonzero(drive != sampled)[0]) == [20]
+
+
+def test_drive_bits_need_q():
+    record = synthetic_top(np.ones(40, int), ready_edge=10)
+    with pytest.raises(RecordError):
+        drive_bits(record, 1.8, FIRST_EDGE, PERIOD)
+
+
 def test_valid_bits_fail_without_ready():
     record = synthetic_top(np.ones(40, int), ready_edge=10)
     record["ready"] = np.zeros_like(record["ready"])
@@ -199,7 +274,8 @@ def test_wake_post_reads_a_known_record(tmp_path):
     # vcm settles to 0.88 V, 20 mV under vdd/2, well before ready
     vcm = 0.88 - 0.9 * np.exp(-time / 1e-6)
     columns = [record["time"]]
-    for wave in (en, record["ready"], record["dout"], vcm):
+    q = np.interp(time, record["time"], with_drive(dict(record), bits)["q"])
+    for wave in (en, record["ready"], record["dout"], vcm, q):
         columns += [record["time"], wave]
     np.savetxt(tmp_path / "wake.txt", np.column_stack(columns)[:, 1:])
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
