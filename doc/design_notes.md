@@ -108,3 +108,12 @@ Each failure met while designing the first transistor cut, with its cause and fi
   small was not traced. With en low every flop but the en synchronizer is held cleared, so the pd
   bench keeps the default tolerance and took 12 minutes under full load (run B) and 24.0 and 24.6
   minutes in the whole CI runs D and E (runs/ci_times.md).
+- **A dout bit that the DAC never carried.** The top-level run at tt read +0.0133 at 0 V, 1.6 % FS
+  off the line through -0.4 and +0.4 V, where an ideal second-order loop in the same window is
+  exact. In one clock near the middle of the window dout registered 0 correctly and went back to 1
+  about 5 ns later, within one time step of about 1 ns that crossed the falling edge of the
+  comparator's retiming clock. The same happened about once in 300 clocks at -20 and +20 mV. The
+  same steps placed q anywhere from 5.7 to 6.9 ns after clk, against 6.76 ns with fine steps. The
+  top-level decks now put breakpoints every 0.4 ns over the first 1.2 ns and from 4 to 10.8 ns
+  after every clock edge with the default charge tolerance, and mod and wake fail when dout differs
+  from q in any judged bit (runs/dac_edges_tt.md, runs/step_control_tt.md).
