@@ -4,7 +4,7 @@ CONFIG := signoff/baudwake.toml
 
 all: build
 
-build: build/seq.spice
+build: build/seq.spice build/int1.gds
 
 include scripts/seq.mk
 

@@ -154,3 +154,10 @@ pm_cm_deg), which the rows pm1 and pm1_cm of the main configuration read.
 - **MIM top plate counted twice.** Magic extracts met4 over met3 at 84 aF/um2 even where capm lies
   between them, so a full met4 top plate put 41 fF of wiring across every 1 pF unit, 411 fF between
   sump and outn in all. Each unit's top plate is now reached through one 1 um met4 strap.
+- **Common-mode margin at ff_hot on the extracted layout.** With the bias block in place of the
+  ideal bench currents, pm_cm_deg read 45.6 deg at ff_hot on the extracted int1 (int1_ac, 0.6 deg
+  over the limit), since the drawn cms node and the faster bias at ff_hot both pull the CM loop's
+  second pole in. The sense capacitors XCSP and XCSN went from 0.1 to 0.4 pF, so the capacitive
+  divider onto cms swamps its wiring. pm_cm_deg is now 54.2, 62.2 and 66.9 deg at ff_hot, tt and
+  ss_cold, at a cost of 1.6 MHz of crossover and 3 deg of differential margin at ff_hot
+  (`signoff sim signoff/baudwake.toml int1_ac` at each corner on the extracted layout).
