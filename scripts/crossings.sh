@@ -16,7 +16,7 @@ run() {
     bench=$2
     shift 2
     log=runs/crossings/$corner.$bench.txt
-    command="signoff sim $config $bench --corner $corner --samples 0 -j 1 $*"
+    command="signoff sim $config $bench --corner $corner --samples 0 -j 1${*:+ $*}"
     {
         echo "# Written by scripts/crossings.sh: $command, $(date -u '+%F %H:%M')"
         $command --out build/crossings/$corner.$bench 2>&1

@@ -1,0 +1,82 @@
+# Corner crossings
+
+Each block's shortest bench was run once at five crossings of the specification's ranges, on the
+schematic, with the OTA and DAC currents taken from the bias block. The corners are defined in
+benches/crossings.toml, which includes the sign-off configuration, so every row that a bench feeds
+is judged against the specification's limits at the crossing. The three sign-off corners (tt,
+ss_cold, ff_hot) are not repeated here.
+
+| corner | process | vdd | temp | res and cap |
+|---|---|---|---|---|
+| ff_hot_low | ff | 1.62 V | 125 C | low |
+| ss_hot_low | ss | 1.62 V | 125 C | high |
+| ff_cold_high | ff | 1.98 V | -40 C | low |
+| ss_cold_rclow | ss | 1.62 V | -40 C | low |
+| ff_hot_rchigh | ff | 1.98 V | 125 C | high |
+
+## Runs
+
+- **X1**: `make crossings` at commit cb468c6 on 2026-12-23, run as `sh scripts/crossings.sh
+  ss_cold_rclow`, `sh scripts/crossings.sh ff_hot_low ss_hot_low` and
+  `sh scripts/crossings.sh ff_cold_high ff_hot_rchigh`. Each bench was run as
+  `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1`, and each log,
+  with its command and exit status, is in runs/crossings/CORNER.BENCH.txt.
+- **X2**: the bias bench at ff_hot_low run by `ngspice -b run.sp` on the deck that X1 wrote to
+  build/crossings/ff_hot_low.bias/, with no time-out. It finished in 391 s.
+
+## Results
+
+| row or figure | limit | ff_hot_low | ss_hot_low | ff_cold_high | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|
+| startup (us) | at most 5 | time-out in X1, 1.26 in X2 | 1.35 | 1.07 | 0.96 | 1.46 |
+| bias_ok on the supply ramp (V) | | 1.466 in X2 | 1.495 | 1.440 | 1.454 | 1.498 |
+| I1 R1 (V) | | 0.394 in X2 | 0.406 | 0.401 | 0.414 | 0.392 |
+| ugf1 (MHz) | at least 25 | 47.1 | 33.1 | 56.3 | 52.1 | 34.9 |
+| pm1 (deg) | at least 45 | 67.1 | 79.0 | 69.5 | 70.8 | 79.1 |
+| pm1_cm (deg) | at least 45 | 60.5 | 65.3 | 62.3 | 63.0 | 65.3 |
+| OTA1 gain at 0.8 V differential (dB) | plan: over 60 | 60.9 | 66.2 | 69.3 | 68.3 | 64.8 |
+| pm2 (deg) | at least 45 | 67.4 | 75.1 | 70.6 | 72.6 | 74.1 |
+| pm2_cm (deg) | at least 45 | 67.3 | 67.6 | 67.8 | 68.0 | 67.6 |
+| cmp_resolve (ns) | at most 10 | 4.68 | 7.99 | 4.68 | 5.85 | 7.99 |
+| cmp_edge_spread (ps) | at most 100 | 0.4 | 0.7 | 0.5 | 1.0 | 0.5 |
+| DAC1 common-mode error (nA) | | -16.0 | 1.6 | -11.3 | 21.4 | -24.5 |
+| DAC2 common-mode error (nA) | | -19.8 | -9.5 | -18.3 | 0.2 | -28.0 |
+| ready_count (clocks) | exactly 92 | 92 | 92 | 92 | 92 | 92 |
+| rst_int_in_pd | 1 | 1 | 1 | 1 | 1 | 1 |
+| cmp_clock_in_pd | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset bench full scale fs_v (V) | plan: 0.8 within 15 % | 0.787 | 0.810 | 0.800 | 0.825 | 0.784 |
+
+The offset bench ran its nominal sample only, so vos_mv reads zero to within 3 nV at every
+crossing. The mismatch rows stay at the specification's corner (ss_cold, -40 and 125 C).
+
+Every bench ran and met its rows except the bias bench at ff_hot_low, which ngspice had not
+finished when the bench's 6-minute time-out (3 minutes, patience 2) ended it. The time is spent
+in the first 2 us of the supply ramp, where vdd is below 0.4 V and the time step falls to about
+1 ns. The same deck with the divider switch at the foot of the string, as it was before vcm was
+pulled to vss in power-down, took 10.8 s at ff_hot_low, and at ff_hot the bench takes 29.6 s
+against 8.5 s before. The figures of X2 meet every row. This is a run-time failure of the bench,
+and it stays listed until the ramp runs within the time-out.
+
+## Swing on a -6 dBFS sine at ss_cold_rclow
+
+The passives-against-transistors crossing (ss devices, res and cap low, 1.62 V, -40 C) is where
+the first integrator swings most. The full scale of that corner was read by the offset bench
+(fs_v = 0.8254 V), and a sine of a quarter of it on each input (0.413 V differential peak,
+-6 dBFS) at 20 kHz drove the whole macro from en. The peaks were read over the 300 clocks after
+ready (`signoff sim benches/crossings.toml swing --corner ss_cold_rclow --samples 0 -j 1 --at
+fs_v=0.8254`, X1). Each OTA's output range was read in the same corner by the ota_range bench as
+the differential output at which the loaded gain at 10 Hz falls 6 dB below its value at zero
+output (`signoff sim benches/crossings.toml ota_range --corner ss_cold_rclow --samples 0 -j 1`,
+X1).
+
+| figure | first integrator (v1) | second integrator (v2) |
+|---|---|---|
+| gain at zero output | 69.4 dB | 66.6 dB |
+| output range, gain 6 dB down | 1.131 V | 1.122 V |
+| peak differential swing after ready | 0.667 V | 0.971 V |
+| share of the range | 59 % | 87 % |
+| single-ended v1 after ready | 0.456 to 1.126 V | |
+
+ready rose 18.97 us after the start of the run (en at 1 us). Both integrators stay inside their
+OTA's range. v1 keeps 0.46 V of margin. v2 reaches nearly twice the plan's +-0.5 V and keeps
+0.15 V of margin, so OTA2's range is the closer of the two at this crossing.
