@@ -50,12 +50,18 @@ The offset bench ran its nominal sample only, so vos_mv reads zero to within 3 n
 crossing. The mismatch rows stay at the specification's corner (ss_cold, -40 and 125 C).
 
 Every bench ran and met its rows except the bias bench at ff_hot_low, which ngspice had not
-finished when the bench's 6-minute time-out (3 minutes, patience 2) ended it. The time is spent
-in the first 2 us of the supply ramp, where vdd is below 0.4 V and the time step falls to about
-1 ns. The same deck with the divider switch at the foot of the string, as it was before vcm was
-pulled to vss in power-down, took 10.8 s at ff_hot_low, and at ff_hot the bench takes 29.6 s
-against 8.5 s before. The figures of X2 meet every row. This is a run-time failure of the bench,
-and it stays listed until the ramp runs within the time-out.
+finished when the bench's 6-minute time-out (3 minutes, patience 2) ended it. The figures of X2
+meet every row, so this is a run-time failure of the bench, and it stays listed until the bench
+runs within its time-out.
+
+The time is spent in the first 2 us of the run, where the ramped supply is below 0.4 V and the
+time step falls to about 1 ns. At ff_hot the bench takes 29.6 s, against 8.5 s with the divider
+switch at the foot of the string as it was before vcm was pulled to vss in power-down, and 27724
+time points fall in the first 1.5 us against 645 before. A save of every node over those 1.5 us
+at ff_hot shows a chatter of 4 to 12 mV, thousands of reversals long, on DAC1's reference and
+gate nodes (nd1, nb1, ng, tail) in both DAC1 copies of the bench. Those nodes float behind their
+open foot switches while the DAC is off, and the chatter is absent in the earlier netlist. Its
+cause in the simulator's step control was not traced further.
 
 ## Swing on a -6 dBFS sine at ss_cold_rclow
 
