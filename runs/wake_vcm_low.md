@@ -9,8 +9,8 @@ to start from vdd. The wake bench was rerun on the schematic at the three sign-o
 - **W3**: the same at ff_hot, commit ca7c597, 22.5 min.
 - **W4**: `ngspice -b` on the deck that W1 wrote, with vcm, inp, sum1p, sum1n, v1, v2, idac1,
   ib1, q, rst and DAC1's ng, pg and filter_on saved as well, 18.0 min.
-- **W5**: W1's command on a copy of commit 0b7f5f7 with blocks/bias.spice of commit 9c5c853, so
-  with vcm rising to vdd in power-down, 26.4 min.
+- **W5**: W1's command on a copy of commit 9c5c853, where vcm rises to vdd in power-down,
+  26.4 min.
 
 | figure | limit | tt (W1) | ss_cold (W2) | ff_hot (W3) | tt, vcm to vdd (W5) |
 |---|---|---|---|---|---|
