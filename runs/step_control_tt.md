@@ -33,3 +33,17 @@ where a saving had been hoped for, but it is the cheapest control that gives the
 and puts the DAC edges of each direction within 5 ps. Its edges sit 50 to 70 ps later than the reference's, and
 its rising and falling edges differ by 21 ps more than the reference's, 0.01 % of a clock. No control tried was both
 cheaper and right.
+
+## Whole benches with the chosen control
+
+Both ran at commit 13090e1 while other simulations shared the machine (two to five other ngspice
+processes).
+
+| command | figures | wall time |
+|---|---|---|
+| `signoff sim signoff/baudwake.toml mod --corner tt` | -0.49964, -0.00024, +0.49952, dc_err_pct 0.0484, mid_err_pct 0.0182, idd_ma 0.4904 | 13.0 min |
+| `signoff sim signoff/baudwake.toml wake --corner tt` | ready_us 17.966, settle_err_pct 0, vcm_err_mv 0.42 | 21.8 min |
+
+Each of the three mod runs used about 12.8 minutes of CPU for its 360 clocks, about 2.1 s a clock
+over the whole run. The mod command exits non-zero in `signoff sim` only because the agreement
+row waits for the model.
