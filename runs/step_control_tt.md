@@ -45,5 +45,5 @@ processes).
 | `signoff sim signoff/baudwake.toml wake --corner tt` | ready_us 17.966, settle_err_pct 0, vcm_err_mv 0.42 | 21.8 min |
 
 Each of the three mod runs used about 12.8 minutes of CPU for its 360 clocks, about 2.1 s a clock
-over the whole run. The mod command exits non-zero in `signoff sim` only because the agreement
-row waits for the model.
+over the whole run. `signoff sim` exits non-zero after mod because it finds no agreement
+figure, a row that waits for the model.
