@@ -44,3 +44,14 @@ edge, which covers the retiming clock from ff_hot (4.7 ns) to ss_cold (9.3 ns pl
 0.23 V over 120 clocks this gives the bits of a reference run with breakpoints every 0.1 ns, with
 q 6.808 ns after clk on rising edges and 6.854 ns on falling ones, each direction within 5 ps. The cost of
 the choice is in runs/step_control_tt.md.
+
+## The other corners
+
+The window of breakpoints must hold the retiming clock at every corner. The mod runs at ff_hot
+(`signoff sim signoff/baudwake.toml mod --corner ff_hot`, commit 13090e1) put q 5.08 to 5.09 ns
+after clk on rising edges and 5.09 to 5.11 ns on falling ones, over the three inputs. A 120-clock
+run of mod's deck at ss_cold and 0.23 V with the same breakpoints put q 10.33 to 10.37 ns after clk
+on rising edges and 10.37 to 10.42 ns on falling ones, with clk_cmp 1.11 ns after clk and dout
+equal to q in every clock. The last breakpoint, at 10.8 ns, leaves 0.4 ns of margin there, and the
+spread of about 50 ps at ss_cold is under the comparator's own 100 ps limit on edge spread. The
+mod runs at ss_cold and ff_hot passed their check of dout against q.
