@@ -22,7 +22,6 @@ DECK = """baudwake modulator at vin = {vin} V
 .include {netlist}
 .param vin={vin} t_period={period} t_clk={first_edge_start} t_en={enable} vdd_en={{vdd}}
 Vdd vdd 0 {{vdd}}
-.include {root}/blocks/int1.spice
 .include {root}/blocks/int2.spice
 .include {root}/blocks/baudwake.spice
 .include {root}/benches/driver.spice

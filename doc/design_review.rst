@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, by hand calculation and by stepping the loop equations,
-and the fixes below were folded into it. A second reading of the plan added the cases R1 to R5.
-Each row names the test or run that covers it. "Open" means that the covering part is not built yet,
+and the fixes below were folded into it. A second reading of the plan added the cases R1 to R5,
+and a reading of the first transistor cut and its CI records added R6 to R9 and the smaller points
+after the table. Each row names the test or run that covers it. "Open" means that the covering part is not built yet,
 and the item stands in signoff/pending.
 
 .. list-table::
@@ -63,8 +64,8 @@ and the item stands in signoff/pending.
        and cold.
      - moderate
      - R1*C1 = 4T (C1 about 8 pF), I2 0.75 uA and C2 about 1.5 pF to keep k2/k1 = 1.5.
-     - Open: the -6 dBFS transistor run at the passives-against-transistors crossing comes with the
-       corner crossings (crossings in signoff/pending).
+     - The -6 dBFS transistor run at ss devices, res and cap low, 1.62 V, -40 C (swing bench, runs/crossings.md):
+       v1 peaks at 0.667 V differential, 59 % of OTA1's range, and v2 at 0.971 V, 87 % of OTA2's.
    * - 8
      - Clocking every flop in power-down costs about 2 uA at 5.12 MHz and misses the 2 uA stretch.
      - moderate
@@ -105,3 +106,49 @@ and the item stands in signoff/pending.
      - serious
      - rst_int is set asynchronously while en or bias_ok is low.
      - seq_check bench, row rst_int_in_pd at tt, ss_cold, ff_hot
+   * - R6
+     - The transistor loop read +0.013 at 0 V at tt, 1.6 % FS off the line through -0.4 and +0.4 V,
+       where an ideal loop in the same window is exact.
+     - serious
+     - The cause was in the simulation: a time step of about 1 ns across the falling edge of the
+       comparator's retiming clock flipped the dout register after it had stored the bit, about
+       once in 300 clocks, so dout showed a 1 that the DAC never carried. The top-level decks put
+       breakpoints around the clock and retiming edges, and mod and wake fail a record in which
+       dout differs from the DAC drive q.
+     - mod at every corner, row mid_scale (at most 0.25 % FS), held against analysis/ideal_loop.py
+       in runs/mid_scale_tt.md
+   * - R7
+     - The DAC edges of the top-level runs moved 5.0 to 6.4 ns after clk, against 6.24 ns with
+       0.4 ps of spread in the comparator bench.
+     - serious
+     - The spread was step placement. With breakpoints every 0.4 ns over the first 1.2 ns and from
+       4 to 12.4 ns after each clock edge, each edge direction lies within 5 ps, and the bits equal
+       those of a run with 0.1 ns breakpoints.
+     - runs/dac_edges_tt.md and runs/step_control_tt.md, and the step control of mod and wake
+   * - R8
+     - In power-down about 42 uA flowed from the input driver through R1 and the reset switches
+       to the OTA outputs held at vss, and the pd bench counted the vdd current only.
+     - serious
+     - The vcm divider's switch heads the string, so vcm falls to vss in power-down with the
+       summing nodes and the integrator outputs, and the driver follows it. The pd bench adds the
+       input currents to ipd_ua.
+     - pd bench at ff_hot, rows pd_current and pd_input_current; bias bench, row vcm_in_pd
+   * - R9
+     - The stability and offset benches biased the OTAs and DACs from ideal sources, about 0.65
+       times the chip's current at ss_cold and 1.5 times at ff_hot.
+     - moderate
+     - int1_ac, int2_ac and offset take their currents from the bias block, as noise_int1 does.
+     - rows ugf1, pm1, pm1_cm (on the extracted int1), pm2, pm2_cm and offset
+
+Smaller points from the reading of the first cut:
+
+- k2/k1 moves with the R C product, not with C1 alone, from about 1.25 at ff_hot to 2.0 at ss_cold.
+  The model is to take each corner's own R, C and currents. Open until the model exists (model in
+  signoff/pending).
+- Two comments gave wrong values. DAC1's gate filter comment now says that XCF (2.1 pF) is smaller
+  than the 5.2 pF of gate on ng, most of which the degeneration bootstraps. OTA1's sense resistors
+  read 366 kOhm a side at tt in ngspice with the kit's models (342 to 392 kOhm over corners), not the
+  405 kOhm of the reading, and the comment now gives the simulated values.
+- CI time: the breakpoints that fixed R6 cost about as much as the 0.1 fC charge tolerance that they
+  replace (1.63 against 1.57 s of CPU a clock, runs/step_control_tt.md), so CI still takes longer
+  than 30 minutes and stays listed (ci-time).

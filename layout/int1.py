@@ -22,6 +22,9 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 STRAP = 0.3
 SPINE_ORDER = ["gp", "vss", "gn", "sump", "vdd", "sumn", "outp", "pd", "outn", "dac.tail", "vcm", "ib"]
+# DAC1's filtered gate is held by a teraohm leaker only, so a step coupled in after the bypass
+# opens stays and moves the DAC current. Its tracks and spine keep two empty places each side.
+QUIET = {"dac.ng": 4}
 
 
 # NETLIST
@@ -472,6 +475,17 @@ def draw_row(layout, name, segments, devices, local):
     return row, pins
 
 
+def places(nets):
+    """Track or spine index of each net in order, with empty places around the quiet nets."""
+    index, result = 0, []
+    for number, net in enumerate(nets):
+        gap = QUIET.get(net, 0)
+        if number:
+            index += 1 + max(gap, QUIET.get(nets[number - 1], 0))
+        result.append(index)
+    return result
+
+
 def build(out):
     subckts = read_subckts(["blocks/int1.spice", "blocks/ota1.spice", "blocks/dac1.spice"])
     devices = flatten(subckts, "int1")
@@ -510,7 +524,7 @@ def build(out):
     top = layout.create_cell("int1")
     cv = Canvas(layout, top)
 
-    spine_x = {net: -GRID - i * SPINE_PITCH for i, net in enumerate(spine_nets)}
+    spine_x = dict(zip(spine_nets, (-GRID - i * SPINE_PITCH for i in places(spine_nets))))
     spine_ys = {}
     first_track = {}
     y = 0.0
@@ -533,8 +547,9 @@ def build(out):
         share = lambda n: (sum(p[2] == n for p in lower_pins) - sum(p[2] == n for p in placed_pins), first_x(n))
         nets = (sorted(upper_nets - lower_nets, key=first_x) + sorted(upper_nets & lower_nets, key=share)
                 + sorted(lower_nets - upper_nets, key=first_x))
-        track_y = {net: snap(tracks_top - i * TRACK_PITCH) for i, net in enumerate(nets)}
-        tracks_bottom = tracks_top - (len(nets) - 1) * TRACK_PITCH
+        slots = places(nets)
+        track_y = {net: snap(tracks_top - i * TRACK_PITCH) for net, i in zip(nets, slots)}
+        tracks_bottom = tracks_top - slots[-1] * TRACK_PITCH
         y_after = tracks_bottom
 
         if lower:

@@ -67,7 +67,7 @@ runs/ci_times.md.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | analog in | ±0.8 V differential full scale around vcm, driven by the in-amp (200 Ohm per side in the benches) |
-| vcm | analog out | vdd/2 for the in-amp's output common mode, 100 kOhm source, at most 10 pF of load, pulled to vdd in power-down |
+| vcm | analog out | vdd/2 for the in-amp's output common mode, 100 kOhm source, at most 10 pF of load, pulled to vss in power-down with the summing nodes and integrator outputs |
 | clk | digital in | 5.12 MHz, 45 to 55 % duty, 1 ns edges |
 | en | digital in | asynchronous enable, high to convert |
 | dout | digital out | bitstream, registered on the falling clock edge, valid at the rising edge |
@@ -78,27 +78,33 @@ runs/ci_times.md.
 On a fresh machine with the tools below installed, from the repository's root:
 
 ```
-make mod      # the modulator at typical on -0.4, 0 and +0.4 V, printing the densities
-make check    # builds the sequencer and passes the tests (what .ci/run calls)
+make mod        # the modulator at typical on -0.4, 0 and +0.4 V, printing the densities
+make check      # builds the sequencer and the layout, and passes the tests (what .ci/run calls)
+make layout     # draws the first integrator into build/int1.gds
+make plot       # redraws doc/int1_layout.png from it
+make crossings  # each block's shortest bench at the crossings of the specification's ranges
 ```
 
-`bash .ci/run` builds everything from source, runs the tests and the whole sign-off
-(`signoff run signoff/baudwake.toml`) and prints signoff/pending. `make noise` records the
-first integrator's input-referred noise in runs/.
+`bash .ci/run` builds everything from source, runs the tests and the whole sign-off of every
+configuration (`signoff run signoff/int1.toml`, then `signoff run signoff/baudwake.toml`) and
+prints signoff/pending. `make noise` records the first integrator's input-referred noise in runs/,
+and `make crossings` writes its logs to runs/crossings/ for runs/crossings.md.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines. It judges every
 row of the specification from the benches in benches/ and prints its verdict as its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with its
-reason. It also needs ngspice, Yosys with read_slang, the sky130A PDK under PDK_ROOT, GNU make and
-Python 3 with numpy and pytest.
+reason. It also needs ngspice, Yosys with read_slang, KLayout with its Python module, Magic and
+netgen (which signoff runs for DRC, LVS and extraction), the sky130A PDK under PDK_ROOT, GNU make
+and Python 3 with numpy and pytest.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: bias, ota1, ota2, dac1, dac2, cmp, int1, int2 and the top baudwake |
+| layout/ | the klayout.db script that draws int1, and its plot |
 | rtl/ | the sequencer, synthesized by `make` to sky130_fd_sc_hd cells in build/seq.spice |
 | benches/ | ngspice decks and command benches, one a bench |
 | analysis/ | bit densities and record handling used by the benches |

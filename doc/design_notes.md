@@ -121,7 +121,7 @@ Each failure met while designing the first transistor cut, with its cause and fi
   about 5 ns later, within one time step of about 1 ns that crossed the falling edge of the
   comparator's retiming clock. The same happened about once in 300 clocks at -20 and +20 mV. The
   same steps placed q anywhere from 5.7 to 6.9 ns after clk, against 6.76 ns with fine steps. The
-  top-level decks now put breakpoints every 0.4 ns over the first 1.2 ns and from 4 to 10.8 ns
+  top-level decks now put breakpoints every 0.4 ns over the first 1.2 ns and from 4 to 12.4 ns
   after every clock edge with the default charge tolerance, and mod and wake fail when dout differs
   from q in any judged bit (runs/dac_edges_tt.md, runs/step_control_tt.md).
 
@@ -161,3 +161,14 @@ pm_cm_deg), which the rows pm1 and pm1_cm of the main configuration read.
   divider onto cms swamps its wiring. pm_cm_deg is now 54.2, 62.2 and 66.9 deg at ff_hot, tt and
   ss_cold, at a cost of 1.6 MHz of crossover and 3 deg of differential margin at ff_hot
   (`signoff sim signoff/baudwake.toml int1_ac` at each corner on the extracted layout).
+- **Full scale 1.5 % high on the extracted layout.** mod at tt read -0.49249 and +0.49273 on the
+  extracted int1 against -0.49976 and +0.49976 on its schematic, while the offset bench's static
+  full scale was 0.7987 V on both. Runs of the +0.4 V deck with the extracted wiring capacitors
+  removed read +0.49964 with all of them gone and with only those on DAC1's nets gone. DAC1's
+  filtered gate ng is held by its leaker alone once the bypass opens, about 8 us after en, and its
+  spine and tracks ran beside rstb (13.7 fF), the steered tail (21.6 fF) and pdg (23 fF). rstb rises
+  at the integrator release, after the bypass has opened, so the step stayed on ng and raised the
+  DAC current. The script now keeps four empty places on each side of ng's tracks and spine, which
+  brings those couplings to 2.7, 7.3 and 5.8 fF, and mod at tt reads -0.49697, +0.00036 and
+  +0.49746 (dc_err_pct 0.30, mid_err_pct 0.012). The 0.25 % FS left against the schematic is
+  taken to be the remaining coupling into ng, which a grounded shield would cut further.

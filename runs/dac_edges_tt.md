@@ -55,3 +55,7 @@ on rising edges and 10.37 to 10.42 ns on falling ones, with clk_cmp 1.11 ns afte
 equal to q in every clock. The last breakpoint, at 10.8 ns, leaves 0.4 ns of margin there, and the
 spread of about 50 ps at ss_cold is under the comparator's own 100 ps limit on edge spread. The
 mod runs at ss_cold and ff_hot passed their check of dout against q.
+
+The window was then widened to 12.4 ns (two more breakpoints), because the drawn first integrator
+loads q and qb further and 0.4 ns of margin at ss_cold is thin. The runs above were made with the
+10.8 ns window, and the CI run named in the README with the 12.4 ns one.
