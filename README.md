@@ -23,43 +23,49 @@ fixed number of clocks after enable.
 
 ## Results
 
-All figures are from the schematic, simulated in ngspice with the transistors of every block and
-the synthesized sequencer. No block is drawn yet and the real-number model is not built, so no
-figure comes from an extracted layout or from the model. Runs:
+The first integrator (int1) is drawn and every bench that includes it (int1_ac, offset, pd, wake,
+mod) runs on its extracted layout, capacitance only. Every other block is simulated from its
+schematic with the synthesized sequencer, and the real-number model is not built yet, so no figure
+comes from the model. Runs:
 
-- **E**: `signoff run signoff/baudwake.toml` by `.ci/run` in a fresh clone with an empty HOME,
-  commit bb5853e, 2026-12-23, SIGNOFF OPEN in 46 minutes. Its figures equal those of the two
-  earlier runs recorded in runs/ci_times.md (runs A and B); the project's CI on the commit before
-  (run D) printed the same worst figures.
-- **C**: `make noise` at tt, recorded in runs/noise_int1_tt.txt.
+- **F**: `bash .ci/run` in a fresh clone with an empty HOME, commit 659bf01, 2026-12-23:
+  `signoff run signoff/int1.toml` (SIGNOFF OPEN, drc, lvs, pex and the layout fault passed) and
+  `signoff run signoff/baudwake.toml`. Figures are read from its run logs.
+- **W**: `signoff sim signoff/baudwake.toml wake --corner tt` on commit 4d06d2a (extracted int1
+  before the ng spacing of the layout), settle_err_pct 0.012 % FS.
+- **O**: `signoff sim signoff/baudwake.toml offset --samples 30 --corner ss_cold --at temp=-40`
+  and `--at temp=125` on the int1 schematic with the bias block, commit 0b7f5f7.
+- **C**: `make noise` at tt on the int1 schematic before the layout, runs/noise_int1_tt.txt.
+- **X1**: `make crossings`, runs/crossings.md.
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 1.30 | | | E |
-| function, the same at every corner | at most 10 % FS | 1.30 | 0.79 | 0.45 | E |
-| idd, converting supply current | at most 1.3 mA | 0.490 | | | E |
-| ugf1, int1 loop-gain crossover | at least 25 MHz | 41.9 | 48.0 | 37.7 | E |
-| pm1, int1 phase margin | at least 45 deg | 74.4 | 86.5 | 63.8 | E |
-| pm1_cm, int1 common-mode margin | at least 45 deg | 64.5 | 65.8 | 60.4 | E |
-| pm2, int2 phase margin | at least 45 deg | 72.6 | 81.3 | 65.7 | E |
-| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 67.1 | 68.3 | E |
-| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.20 | 1.12 | 1.24 | E |
-| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 4.52 | | E |
-| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | E |
-| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.02 | 0.22 | 0.02 | E |
-| pd_current, power-down supply current | at most 10 uA | | | 4.25 | E |
-| pd_stretch (stretch) | at most 2 uA | | | 4.25 | E |
-| cmp_edge_spread, retimed edge, 1 mV against 300 mV | at most 100 ps | 0.4 | 0.7 | 0.5 | E |
-| cmp_resolve, clk to retimed q at 1 mV | at most 10 ns | 6.24 | 9.34 | 4.71 | E |
-| ready_count, clocks from en to ready | exactly 92 | 92 | 92 | 92 | E |
-| rst_int_in_pd, capacitors shorted in power-down | 1 | 1 | 1 | 1 | E |
-| cmp_clock_in_pd, comparator clock edges in power-down | 0 | 0 | 0 | 0 | E |
-| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 0.42 | 0.35 | 0.55 | E |
-| first integrator's input noise, 1 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 20.4 | | | C |
+| row | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.30 | | | extracted int1 | F |
+| function, the same at every corner | at most 10 % FS | 0.30 | 0.96 | 0.78 | extracted int1 | F |
+| mid_scale, 0 V against the line through -0.4 and +0.4 V | at most 0.25 % FS | 0.012 | 0.012 | 0.024 | extracted int1 | F |
+| idd, converting supply current | at most 1.3 mA | 0.489 | | | extracted int1 | F |
+| ugf1, int1 loop-gain crossover | at least 25 MHz | 35.5 | 30.1 | 41.2 | extracted int1 | F |
+| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 35.5 | 30.1 | 41.2 | extracted int1, open (bias not drawn) | F |
+| pm1, int1 phase margin | at least 45 deg | 59.6 | 66.6 | 53.2 | extracted int1 | F |
+| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 66.9 | 54.2 | extracted int1 | F |
+| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | F |
+| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | F |
+| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.21 | 1.14 | 1.24 | schematic | F |
+| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | F |
+| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 4.36 | | schematic int1 | O |
+| wake_time, en to ready | at most 25 us | 17.97 | | | extracted int1 | W |
+| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.012 | | | extracted int1 | W |
+| pd_current, power-down current, inputs counted | at most 10 uA | | | 4.17 | extracted int1 | F |
+| pd_input_current, through inp and inn in power-down | at most 0.1 uA | | | 0.00015 | extracted int1 | F |
+| pd_stretch (stretch) | at most 2 uA | | | 4.17 | extracted int1 | F |
+| first integrator's input noise, 1 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 20.4 | | | schematic | C |
 
-The rows sndr, sndr_stretch, agreement, seq_bench, seq_reset and the three flow rows wait for the
-model, the sequencer's bench and its flow, and stand in signoff/pending. The CI times are in
-runs/ci_times.md.
+Run F also judged offset, wake_time, wake_settle, vcm_at_ready and the comparator and sequencer rows
+of our own at every corner on the drawn int1; its verdict and CI time are in the closing record of
+that run. The rows sndr, sndr_stretch, agreement, seq_bench, seq_reset and the three flow rows wait
+for the model, the sequencer's bench and its flow, and stand in signoff/pending with the other open
+items. The corner crossings met every row (runs/crossings.md), and the -6 dBFS run at ss devices
+with res and cap low keeps v1 at 59 % and v2 at 87 % of their OTAs' ranges.
 
 ## Ports
 
