@@ -30,7 +30,8 @@ comes from the model. Runs:
 
 - **F**: `bash .ci/run` in a fresh clone with an empty HOME, commit 659bf01, 2026-12-23:
   `signoff run signoff/int1.toml` (SIGNOFF OPEN, drc, lvs, pex and the layout fault passed) and
-  `signoff run signoff/baudwake.toml`. Figures are read from its run logs.
+  `signoff run signoff/baudwake.toml` (SIGNOFF OPEN, 22 of 29 spec items passed, every other one
+  pending, the Miller fault caught), 72 minutes in all.
 - **W**: `signoff sim signoff/baudwake.toml wake --corner tt` on commit 4d06d2a (extracted int1
   before the ng spacing of the layout), settle_err_pct 0.012 % FS.
 - **O**: `signoff sim signoff/baudwake.toml offset --samples 30 --corner ss_cold --at temp=-40`
@@ -52,17 +53,17 @@ comes from the model. Runs:
 | pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | F |
 | startup, bias start-up from en and from a supply ramp | at most 5 us | 1.21 | 1.14 | 1.24 | schematic | F |
 | vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | F |
-| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 4.36 | | schematic int1 | O |
-| wake_time, en to ready | at most 25 us | 17.97 | | | extracted int1 | W |
-| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.012 | | | extracted int1 | W |
+| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.83 | | extracted int1 | F |
+| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | F |
+| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.024 | 0 | 0 | extracted int1 | F |
+| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.05 | 2.09 | extracted int1 | F |
 | pd_current, power-down current, inputs counted | at most 10 uA | | | 4.17 | extracted int1 | F |
 | pd_input_current, through inp and inn in power-down | at most 0.1 uA | | | 0.00015 | extracted int1 | F |
 | pd_stretch (stretch) | at most 2 uA | | | 4.17 | extracted int1 | F |
 | first integrator's input noise, 1 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 20.4 | | | schematic | C |
 
-Run F also judged offset, wake_time, wake_settle, vcm_at_ready and the comparator and sequencer rows
-of our own at every corner on the drawn int1; its verdict and CI time are in the closing record of
-that run. The rows sndr, sndr_stretch, agreement, seq_bench, seq_reset and the three flow rows wait
+Run F also met the comparator and sequencer rows of our own at every corner (cmp_resolve 9.34 ns
+worst, cmp_edge_spread 0.7 ps, ready_count 92). The rows sndr, sndr_stretch, agreement, seq_bench, seq_reset and the three flow rows wait
 for the model, the sequencer's bench and its flow, and stand in signoff/pending with the other open
 items. The corner crossings met every row (runs/crossings.md), and the -6 dBFS run at ss devices
 with res and cap low keeps v1 at 59 % and v2 at 87 % of their OTAs' ranges.
