@@ -32,10 +32,6 @@ comes from the model. Runs:
   `signoff run signoff/int1.toml` (SIGNOFF OPEN, drc, lvs, pex and the layout fault passed) and
   `signoff run signoff/baudwake.toml` (SIGNOFF OPEN, 22 of 29 spec items passed, every other one
   pending, the Miller fault caught), 72 minutes in all.
-- **W**: `signoff sim signoff/baudwake.toml wake --corner tt` on commit 4d06d2a (extracted int1
-  before the ng spacing of the layout), settle_err_pct 0.012 % FS.
-- **O**: `signoff sim signoff/baudwake.toml offset --samples 30 --corner ss_cold --at temp=-40`
-  and `--at temp=125` on the int1 schematic with the bias block, commit 0b7f5f7.
 - **C**: `make noise` at tt on the int1 schematic before the layout, runs/noise_int1_tt.txt.
 - **X1**: `make crossings`, runs/crossings.md.
 
