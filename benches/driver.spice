@@ -1,9 +1,11 @@
 * IN-AMP DRIVER
 * The in-amp takes its output common mode from vcm, so the inputs follow vcm through its
-* largest allowed load (10 pF) and the 200 Ohm source of each output.
+* largest allowed load (10 pF) and the 200 Ohm source of each output. The differential input is the
+* voltage of Vvin, so a deck can step it with alter.
 Cvcm vcm 0 10p
-Bdrvp drvp 0 V = v(vcm) + vin/2
-Bdrvn drvn 0 V = v(vcm) - vin/2
+Vvin vind 0 {vin}
+Bdrvp drvp 0 V = v(vcm) + v(vind)/2
+Bdrvn drvn 0 V = v(vcm) - v(vind)/2
 Rsrcp drvp inp 200
 Rsrcn drvn inn 200
 

@@ -1,4 +1,4 @@
-baudwake power-down current, en low, clock running
+baudwake power-down current, en low, clock running, in-amp held at -0.8, 0 and +0.8 V
 .param vin=0 t_period=195.3125n t_clk=20n t_en=1 vdd_en=0
 Vdd vdd 0 {vdd}
 .include $ROOT/blocks/int1.spice
@@ -16,19 +16,41 @@ Cready ready 0 20f
 .control
 set num_threads=1
 save vdd#branch bdrvp#branch bdrvn#branch v(ready)
-tran 10n 20u
 
-* SUPPLY AND INPUT CURRENTS
+* ONE RUN AN INPUT
 * The in-amp drives inp and inn from its own supply, so a current either way through them is
 * drawn by the macro and is added to the supply current.
+alter vvin dc=-0.8
+tran 10n 20u
 meas tran ivdd avg vdd#branch from=10u to=20u > /dev/null
 meas tran iinp avg bdrvp#branch from=10u to=20u > /dev/null
 meas tran iinn avg bdrvn#branch from=10u to=20u > /dev/null
-let ipd_vdd_ua = -1e6*ivdd
-let ipd_inp_ua = -1e6*iinp
-let ipd_inn_ua = -1e6*iinn
-let ipd_in_ua = abs(ipd_inp_ua) + abs(ipd_inn_ua)
-let ipd_ua = ipd_vdd_ua + ipd_in_ua
-print ipd_ua ipd_vdd_ua ipd_in_ua ipd_inp_ua ipd_inn_ua
+let vdd_ua = -1e6*ivdd
+let in_ua = abs(1e6*iinp) + abs(1e6*iinn)
+
+alter vvin dc=0
+tran 10n 20u
+meas tran ivdd avg vdd#branch from=10u to=20u > /dev/null
+meas tran iinp avg bdrvp#branch from=10u to=20u > /dev/null
+meas tran iinn avg bdrvn#branch from=10u to=20u > /dev/null
+let vdd_ua = -1e6*ivdd
+let in_ua = abs(1e6*iinp) + abs(1e6*iinn)
+
+alter vvin dc=0.8
+tran 10n 20u
+meas tran ivdd avg vdd#branch from=10u to=20u > /dev/null
+meas tran iinp avg bdrvp#branch from=10u to=20u > /dev/null
+meas tran iinn avg bdrvn#branch from=10u to=20u > /dev/null
+let vdd_ua = -1e6*ivdd
+let in_ua = abs(1e6*iinp) + abs(1e6*iinn)
+
+* WORST INPUT
+let ipd_ua_m08 = tran1.vdd_ua + tran1.in_ua
+let ipd_ua_0 = tran2.vdd_ua + tran2.in_ua
+let ipd_ua_p08 = tran3.vdd_ua + tran3.in_ua
+let ipd_ua = max(max(ipd_ua_m08, ipd_ua_0), ipd_ua_p08)
+let ipd_vdd_ua = max(max(tran1.vdd_ua, tran2.vdd_ua), tran3.vdd_ua)
+let ipd_in_ua = max(max(tran1.in_ua, tran2.in_ua), tran3.in_ua)
+print ipd_ua ipd_vdd_ua ipd_in_ua ipd_ua_m08 ipd_ua_0 ipd_ua_p08
 .endc
 .end
