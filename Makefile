@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet signoff clean
+.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet linearity signoff clean
 
 all: build
 
@@ -46,6 +46,13 @@ model_ideal:
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh
 crossings: build
 	sh scripts/crossings.sh $(CROSSINGS)
+
+# The transistor loop's DC transfer at nine levels at tt, against the ideal loop (runs/linearity_tt.md)
+LINEARITY_OUT := build/linearity_tt
+linearity: build
+	signoff sim $(CONFIG) linearity --corner tt --out $(LINEARITY_OUT)
+	python3 scripts/linearity.py --report $$(dirname $$(ls $(LINEARITY_OUT)/*/linearity/tt/lin_p000/run.sp 2>/dev/null || ls $(LINEARITY_OUT)/*/*/linearity/tt/lin_p000/run.sp)) \
+	  runs/linearity_tt.md "Run by make linearity (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
 
 # The sequencer through the stock OpenROAD flow, as the seq_flow bench runs it
 flow:

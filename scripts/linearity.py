@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""DC transfer of the transistor loop at nine levels to +-0.7 V, with INL, a fitted cubic and its harmonics."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from analysis.bitstream import CLOCK_PERIOD, DENSITY_CLOCKS, FIRST_EDGE, FULL_SCALE_V, RecordError
+from analysis.ideal_loop import window_density
+from analysis.model_run import environment
+import mod
+
+LEVELS_V = tuple(round(0.175 * k, 3) for k in range(-4, 5))
+MAX_RUNS = 3
+SINE_DBFS = -6.0
+
+# The transistor sequence: 30 decisions between the first comparator clock and ready
+IDEAL_SKIP = 30
+
+
+def run_name(vin):
+    return "lin_" + f"{1e3 * vin:+04.0f}".replace("+", "p").replace("-", "m")
+
+
+def write_deck(env, vin):
+    folder = os.path.join(env["SIGNOFF_DIR"], run_name(vin))
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(mod.DECK.format(vin=vin, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                     root=os.getcwd(), period=CLOCK_PERIOD, first_edge_start=FIRST_EDGE - 0.5e-9,
+                                     enable=mod.ENABLE, stop=mod.STOP))
+    return folder
+
+
+def run_all(env):
+    """Every level's top run, at most MAX_RUNS ngspice alive at once."""
+    pending = [(vin, write_deck(env, vin)) for vin in LEVELS_V]
+    running, failed = [], []
+    while pending or running:
+        while pending and len(running) < MAX_RUNS:
+            vin, folder = pending.pop(0)
+            log = open(os.path.join(folder, "run.log"), "w")
+            command = ["/usr/bin/time", "-f", "user_cpu_s = %U", "-o", "cpu.txt", "ngspice", "-b", "run.sp"]
+            running.append((vin, folder, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT),
+                            log))
+        waiting = True
+        while waiting:
+            for index, (vin, folder, process, log) in enumerate(running):
+                if process.poll() is not None:
+                    log.close()
+                    if process.returncode != 0:
+                        failed.append(f"ngspice exited {process.returncode} at vin = {vin} V (see {folder}/run.log)")
+                    running.pop(index)
+                    waiting = False
+                    break
+            else:
+                try:
+                    running[0][2].wait(timeout=5)
+                except subprocess.TimeoutExpired:
+                    pass
+    if failed:
+        raise RecordError("; ".join(failed))
+
+
+def read_cpu(folder):
+    try:
+        with open(os.path.join(folder, "cpu.txt")) as handle:
+            for line in handle:
+                if line.startswith("user_cpu_s = "):
+                    return float(line.split("=")[1])
+    except (OSError, ValueError):
+        pass
+    return None
+
+
+# FITS
+
+def fit(levels, densities, degree):
+    """Least-squares polynomial in x = vin/FS, lowest order first, and the covariance per unit variance."""
+    basis = np.vander(np.asarray(levels) / FULL_SCALE_V, degree + 1, increasing=True)
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(densities), rcond=None)
+    return coefficients, np.linalg.inv(basis.T @ basis)
+
+
+def inl_pct(levels, densities):
+    """Densities against their best straight line, in % FS as the dc error is given."""
+    line, _ = fit(levels, densities, 1)
+    x = np.asarray(levels) / FULL_SCALE_V
+    return 100.0 * (np.asarray(densities) - line[0] - line[1] * x)
+
+
+def harmonics_dbc(coefficients, amplitude):
+    """Second and third harmonic of a sine of `amplitude` (FS units) through the polynomial, in dBc."""
+    c1, c2, c3 = coefficients[1], coefficients[2], coefficients[3]
+    fundamental = abs(c1 * amplitude + 0.75 * c3 * amplitude ** 3)
+    second = abs(0.5 * c2 * amplitude ** 2)
+    third = abs(0.25 * c3 * amplitude ** 3)
+    return tuple(20 * np.log10(max(value, 1e-30) / fundamental) for value in (second, third))
+
+
+def window_resolution(count=2001):
+    """Worst and rms error of the ideal loop's windowed density against its input, over +-0.875 FS."""
+    levels = np.linspace(-0.875, 0.875, count)
+    errors = np.array([window_density(level, IDEAL_SKIP, first_bit=0, settle=1) - level for level in levels])
+    return float(np.max(np.abs(errors))), float(np.sqrt(np.mean(errors ** 2)))
+
+
+def cubic_floor_dbc(levels, rms_error, amplitude):
+    """Third harmonic of a cubic of one standard error, for density errors of `rms_error` at the levels."""
+    _, covariance = fit(levels, np.zeros(len(levels)), 3)
+    sigma = rms_error * np.sqrt(covariance[3, 3])
+    return float(sigma), harmonics_dbc(np.array([0.0, 1.0, 0.0, sigma]), amplitude)[1]
+
+
+# REPORT
+
+def measure_all(folder, vdd):
+    results = []
+    for vin in LEVELS_V:
+        run = os.path.join(folder, run_name(vin))
+        value, supply = mod.measure(run, vdd)
+        results.append((vin, value, supply, read_cpu(run)))
+    return results
+
+
+def analyse(results):
+    levels = [vin for vin, *_ in results]
+    densities = [value for _, value, *_ in results]
+    ideal = [window_density(vin / FULL_SCALE_V, IDEAL_SKIP, first_bit=0, settle=1) for vin in levels]
+    amplitude = 10 ** (SINE_DBFS / 20)
+    worst, rms = window_resolution()
+    cubic, _ = fit(levels, densities, 3)
+    ideal_cubic, _ = fit(levels, ideal, 3)
+    sigma_c3, floor_dbc = cubic_floor_dbc(levels, rms, amplitude)
+    return dict(levels=levels, densities=densities, ideal=ideal, inl=inl_pct(levels, densities),
+                ideal_inl=inl_pct(levels, ideal), cubic=cubic, ideal_cubic=ideal_cubic,
+                harmonics=harmonics_dbc(cubic, amplitude), ideal_harmonics=harmonics_dbc(ideal_cubic, amplitude),
+                window_worst=worst, window_rms=rms, sigma_c3=sigma_c3, floor_dbc=floor_dbc)
+
+
+def print_figures(figures):
+    for vin, value in zip(figures["levels"], figures["densities"]):
+        print(f"density_{run_name(vin)[4:]} = {value:.5f}")
+    print(f"inl_pct = {np.max(np.abs(figures['inl'])):.4f}")
+    print(f"ideal_inl_pct = {np.max(np.abs(figures['ideal_inl'])):.4f}")
+    for order, value in enumerate(figures["cubic"]):
+        print(f"c{order} = {value:.6g}")
+    print(f"hd2_dbc = {figures['harmonics'][0]:.2f}")
+    print(f"hd3_dbc = {figures['harmonics'][1]:.2f}")
+    print(f"hd3_floor_dbc = {figures['floor_dbc']:.2f}")
+
+
+def write_report(path, figures, results, source):
+    """runs/linearity_<corner>.md from measured figures; `source` names the command and the commit."""
+    hd2, hd3 = figures["harmonics"]
+    ideal_hd2, ideal_hd3 = figures["ideal_harmonics"]
+    c3 = figures["cubic"][3]
+    resolved = abs(c3) > 2 * figures["sigma_c3"]
+    lines = [
+        "# DC linearity of the transistor loop at tt", "",
+        f"{source}", "",
+        "Each level is one top-level transient of the mod bench's deck (360 clocks, the extracted first "
+        "integrator, the bias from the bias block), read as the triangular-weighted density of the 256 bits "
+        "after ready. The ideal loop is analysis/ideal_loop.py stepped with the same sequence (one clock with "
+        "the DAC low, 30 decisions before ready, the same window). INL is the density less its best straight "
+        "line, in % FS as the dc error is given (100 times the density). The cubic is a least-squares fit "
+        "D = c0 + c1 x + c2 x^2 + c3 x^3 with x = vin / 0.8 V, and the harmonics are those of a -6 dBFS "
+        "sine (x = 0.5 sin) through it.", "",
+        "| input | transistors | ideal loop | difference, % FS | INL, % FS | ideal INL, % FS | user CPU |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for index, (vin, value, _, cpu) in enumerate(results):
+        ideal = figures["ideal"][index]
+        cpu_text = "unread" if cpu is None else f"{cpu:.0f} s"
+        lines.append(f"| {vin:+.3f} V | {value:+.5f} | {ideal:+.5f} | {100 * (value - ideal):+.3f} | "
+                     f"{figures['inl'][index]:+.3f} | {figures['ideal_inl'][index]:+.3f} | {cpu_text} |")
+    lines += [
+        "",
+        "| fit | c0 | c1 | c2 | c3 | HD2 at -6 dBFS | HD3 at -6 dBFS |",
+        "|---|---|---|---|---|---|---|",
+        f"| transistors | {figures['cubic'][0]:+.5f} | {figures['cubic'][1]:.5f} | {figures['cubic'][2]:+.5f} | "
+        f"{figures['cubic'][3]:+.5f} | {hd2:.1f} dBc | {hd3:.1f} dBc |",
+        f"| ideal loop | {figures['ideal_cubic'][0]:+.5f} | {figures['ideal_cubic'][1]:.5f} | "
+        f"{figures['ideal_cubic'][2]:+.5f} | {figures['ideal_cubic'][3]:+.5f} | {ideal_hd2:.1f} dBc | "
+        f"{ideal_hd3:.1f} dBc |",
+        "",
+        "## Resolution of the window", "",
+        f"The ideal loop's 256-clock windowed density, over 2001 levels from -0.875 to +0.875 FS, is within "
+        f"{100 * figures['window_worst']:.3f} % FS of its input at worst and {100 * figures['window_rms']:.3f} % FS rms. "
+        f"Density errors of that rms at these nine levels give c3 a standard error of {figures['sigma_c3']:.5f}, "
+        f"which is a third harmonic of {figures['floor_dbc']:.1f} dBc at -6 dBFS. That is the floor of this "
+        "measurement, and a cubic under twice the standard error is not read as a harmonic.", "",
+    ]
+    if resolved:
+        lines.append(f"The transistors' c3 of {c3:+.5f} is above twice the floor, so the third harmonic it implies, "
+                     f"{hd3:.1f} dBc at -6 dBFS, is a measured figure.")
+    else:
+        lines.append(f"The transistors' c3 of {c3:+.5f} is under twice the floor ({2 * figures['sigma_c3']:.5f}), so "
+                     f"this run does not resolve a third harmonic. It bounds it: HD3 at -6 dBFS lies under about "
+                     f"{harmonics_dbc(np.array([0, 1, 0, abs(c3) + 2 * figures['sigma_c3']]), 0.5)[1]:.1f} dBc.")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report", nargs=3, metavar=("RUN_DIR", "OUTPUT", "SOURCE"),
+                        help="re-read the records in RUN_DIR and write the markdown OUTPUT, naming SOURCE")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args()
+    if args.report:
+        folder, output, source = args.report
+        results = measure_all(folder, args.vdd)
+        figures = analyse(results)
+        print_figures(figures)
+        write_report(output, figures, results, source)
+        return
+    env = environment()
+    run_all(env)
+    figures = analyse(measure_all(env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])))
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"linearity: {error}")
