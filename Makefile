@@ -51,8 +51,8 @@ crossings: build
 LINEARITY_OUT := build/linearity_tt
 linearity: build
 	signoff sim $(CONFIG) linearity --corner tt --out $(LINEARITY_OUT)
-	python3 scripts/linearity.py --report $$(dirname $$(ls $(LINEARITY_OUT)/*/linearity/tt/lin_p000/run.sp 2>/dev/null || ls $(LINEARITY_OUT)/*/*/linearity/tt/lin_p000/run.sp)) \
-	  runs/linearity_tt.md "Run by make linearity (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
+	python3 scripts/linearity.py --report $(LINEARITY_OUT)/spec/linearity/tt runs/linearity_tt.md \
+	  "Run by make linearity (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
 
 # The sequencer through the stock OpenROAD flow, as the seq_flow bench runs it
 flow:
