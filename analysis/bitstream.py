@@ -153,6 +153,33 @@ def drive_bits(record, vdd, first_edge, period, guard=2e-9):
     return sample_logic(record["time"], record["q"], instants + guard - period / 2, vdd)
 
 
+def drive_errors(record, bits, vdd, first_edge, period, guard=2e-9):
+    """Indices of the valid bits whose clock the DAC drive q did not carry as one level.
+
+    Bit k is registered from q at the falling edge half a clock before its sample, and q carries it from
+    its decision after the rising edge before that. In that clock q must cross vdd/2 at most once, and
+    must stand at the bit both at the registering falling edge and at the clock's end, so a second q
+    edge late in a clock fails even where one sample a clock would pass.
+    """
+    if "q" not in record:
+        raise RecordError("the record has no DAC drive q")
+    bits = np.asarray(bits)
+    _, instants = valid_instants(record, vdd, first_edge, period, guard)
+    if len(bits) > len(instants):
+        raise RecordError(f"{len(bits)} bits against {len(instants)} valid clocks")
+    ends = instants[:len(bits)] + guard
+    starts = ends - period
+    time, q = record["time"], record["q"]
+    if starts.size and starts[0] < time[0]:
+        raise RecordError("the first valid clock starts before the record")
+    above = q > vdd / 2
+    crossing_times = time[1:][above[1:] != above[:-1]]
+    counts = np.searchsorted(crossing_times, ends, side="left") - np.searchsorted(crossing_times, starts, side="left")
+    registered = sample_logic(time, q, ends - period / 2, vdd)
+    final = sample_logic(time, q, ends - 0.5 * guard, vdd)
+    return np.nonzero((counts > 1) | (registered != bits) | (final != bits))[0]
+
+
 def valid_instants(record, vdd, first_edge, period, guard):
     time = record["time"]
     edges = first_edge + period * np.arange(int((time[-1] - first_edge) / period) + 1)

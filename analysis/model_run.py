@@ -555,8 +555,11 @@ def read_columns(path, columns):
     return table
 
 
-def fit_noise(frequency, density, low=10.0, high=BAND_HZ):
+def fit_noise(frequency, density, low=1.0, high=BAND_HZ):
     """Fit S(f) = floor^2 + flicker^2/f + lorentz^2/(1 + (f/corner)^2) to a .noise density over [low, high].
+
+    The fit starts at 1 Hz because DAC1's gate filter can put a corner of a few hertz in the density, which
+    a fit from 10 Hz cannot place and pins at the grid floor with a large plateau.
 
     A least-squares fit in relative error on the power density, so every decade counts alike, with
     every term non-negative and the corner taken from a grid of 0.1 Hz to 10 kHz. Returns a dict of
@@ -708,6 +711,9 @@ MODEL_NAMES = ("r1", "c1", "r2", "c2", "i1_q1", "i1_q0", "i2_q1", "i2_q0", "gain
                "swing1", "swing2", "t_cmp", "vos_cmp", "t_bias_ok", "t_ota", "t_release", "dac1_step",
                "noise1_floor", "noise1_flicker", "noise1_lorentz", "noise1_corner",
                "noise2_floor", "noise2_flicker", "noise2_lorentz", "noise2_corner")
+
+NOISE_AMPLITUDES = ("noise1_floor", "noise1_flicker", "noise1_lorentz", "noise2_floor", "noise2_flicker",
+                    "noise2_lorentz")
 
 
 def full_scale(params):

@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, average,
-                                dc_error_pct, density, drive_bits, mid_error_pct, read_wrdata, valid_bits)
-from analysis.model_run import block_runs, environment, run_model, write_parameters
+                                dc_error_pct, density, drive_errors, mid_error_pct, read_wrdata, valid_bits)
+from analysis.model_run import NOISE_AMPLITUDES, block_runs, environment, run_model, write_parameters
 
 INPUTS_V = (-0.4, 0.0, 0.4)
 ENABLE = 1e-6
@@ -65,8 +65,7 @@ def measure(folder, vdd):
     ready_time, bits = valid_bits(record, vdd, FIRST_EDGE, PERIOD)
 
     # A bit that the DAC did not carry makes the density wrong by up to 1.5 % FS, so such a record fails.
-    drive = drive_bits(record, vdd, FIRST_EDGE, PERIOD)[:DENSITY_CLOCKS]
-    wrong = np.nonzero(drive != bits[:DENSITY_CLOCKS])[0]
+    wrong = drive_errors(record, bits[:DENSITY_CLOCKS], vdd, FIRST_EDGE, PERIOD)
     if wrong.size:
         raise RecordError(f"{folder}: dout differs from the DAC drive q at bits {list(wrong)} after ready")
     window = (ready_time, ready_time + DENSITY_CLOCKS * PERIOD)
@@ -75,13 +74,19 @@ def measure(folder, vdd):
 
 
 def model_densities(env):
-    """The model at each input with this corner's block parameters, en and window as in the top runs."""
+    """The model at each input with this corner's block parameters, en and window as in the top runs.
+
+    The transistor runs are transients and carry no device noise, so the model runs with its noise
+    sources off.
+    """
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
     os.makedirs(folder, exist_ok=True)
     # one block run at a time, beside the three top runs
     params = block_runs(env, os.path.join(folder, "blocks"), limit=1)
+    quiet = dict(params, **{name: 0.0 for name in NOISE_AMPLITUDES})
     params_path = os.path.join(folder, "params.txt")
-    write_parameters(params_path, params, f"the block runs at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
+    write_parameters(params_path, quiet, f"the block runs at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, "
+                     "with the noise sources off")
     results = {}
     for vin in INPUTS_V:
         bits, figures = run_model(folder, params_path, run_name(vin), DENSITY_CLOCKS, vin=vin, t_en=ENABLE)

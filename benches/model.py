@@ -9,14 +9,12 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from analysis.bitstream import RecordError
-from analysis.model_run import block_runs, environment, full_scale, run_model, write_parameters
+from analysis.model_run import NOISE_AMPLITUDES, block_runs, environment, full_scale, run_model, write_parameters
 from analysis.spectrum import analyse_bits, tone_frequency
 
 CLOCKS = 65536
 LEVEL_DBFS = -6.0
 SEED = 1
-NOISE_AMPLITUDES = ("noise1_floor", "noise1_flicker", "noise1_lorentz", "noise2_floor", "noise2_flicker",
-                    "noise2_lorentz")
 
 
 def main():

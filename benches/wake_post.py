@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, crossing_time,
-                                drive_bits, read_wrdata, settle_error_pct, valid_bits)
+                                drive_errors, read_wrdata, settle_error_pct, valid_bits)
 
 
 def main():
@@ -21,8 +21,7 @@ def main():
     record = read_wrdata(os.path.join(run_dir, "wake.txt"), ["en", "ready", "dout", "vcm", "q"])
     enable_time = crossing_time(record["time"], record["en"], vdd / 2)
     ready_time, bits = valid_bits(record, vdd, FIRST_EDGE, PERIOD)
-    drive = drive_bits(record, vdd, FIRST_EDGE, PERIOD)[:2 * DENSITY_CLOCKS]
-    wrong = np.nonzero(drive != bits[:2 * DENSITY_CLOCKS])[0]
+    wrong = drive_errors(record, bits[:2 * DENSITY_CLOCKS], vdd, FIRST_EDGE, PERIOD)
     if wrong.size:
         raise RecordError(f"dout differs from the DAC drive q at bits {list(wrong)} after ready")
     print(f"ready_us = {1e6 * (ready_time - enable_time):.4f}")

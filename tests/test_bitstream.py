@@ -8,7 +8,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from analysis.bitstream import (RecordError, average, crossing_time, dc_error_pct, density, drive_bits,
+from analysis.bitstream import (RecordError, average, crossing_time, dc_error_pct, density, drive_bits, drive_errors,
                                 mid_error_pct, read_wrdata, sample_logic, settle_error_pct, triangular_weights, valid_bits)
 from analysis.ideal_loop import loop_bits, window_density
 
@@ -210,13 +210,15 @@ def test_valid_bits_recover_the_stream():
 
 def with_drive(record, bits, vdd=1.8):
     """Add q, changing 7 ns after each rising edge to the bit that the next falling edge registers."""
-    time = record["time"]
     steps = [0.0]
     levels = [0.0]
     for index, bit in enumerate(bits):
         change = FIRST_EDGE + index * PERIOD + 7e-9
         steps += [change, change + 0.2e-9]
         levels += [levels[-1], vdd * bit]
+    time = np.union1d(record["time"], [step for step in steps if step <= record["time"][-1]])
+    record = {name: np.interp(time, record["time"], wave) for name, wave in record.items() if name != "time"}
+    record["time"] = time
     record["q"] = np.interp(time, steps, levels)
     return record
 
@@ -236,6 +238,39 @@ def test_drive_bits_follow_the_registered_bits():
     record = with_drive(synthetic_top(bits, ready_edge=20), flipped)
     drive = drive_bits(record, 1.8, FIRST_EDGE, PERIOD)
     assert list(np.nonzero(drive != sampled)[0]) == [20]
+
+
+def test_drive_errors_count_every_q_edge_in_a_clock():
+    rng = np.random.default_rng(13)
+    bits = rng.integers(0, 2, 120)
+    record = with_drive(synthetic_top(bits, ready_edge=20), bits)
+    _, sampled = valid_bits(record, 1.8, FIRST_EDGE, PERIOD)
+    assert drive_errors(record, sampled, 1.8, FIRST_EDGE, PERIOD).size == 0
+
+    # q flips 170 ns into the clock of valid bit 30 and back 10 ns later, after dout registered it
+    # at the falling edge, so one sample a clock still reads the right level
+    start = FIRST_EDGE + 50 * PERIOD
+    level = 1.8 * bits[50]
+    glitch = [start + 170e-9, start + 170.2e-9, start + 180e-9, start + 180.2e-9]
+    time = np.sort(np.concatenate([record["time"], glitch]))
+    record = {name: np.interp(time, record["time"], wave) for name, wave in record.items()}
+    record["q"][np.searchsorted(time, glitch[1]):np.searchsorted(time, glitch[2]) + 1] = 1.8 - level
+    assert list(np.nonzero(drive_bits(record, 1.8, FIRST_EDGE, PERIOD) != sampled)[0]) == []
+    assert list(drive_errors(record, sampled, 1.8, FIRST_EDGE, PERIOD)) == [30]
+
+
+def test_drive_errors_find_a_bit_that_q_did_not_carry():
+    bits = np.tile([1, 0, 0, 1, 1], 24)
+    flipped = bits.copy()
+    flipped[40] = 1 - flipped[40]
+    record = with_drive(synthetic_top(bits, ready_edge=20), flipped)
+    _, sampled = valid_bits(record, 1.8, FIRST_EDGE, PERIOD)
+    assert list(drive_errors(record, sampled, 1.8, FIRST_EDGE, PERIOD)) == [20]
+    with pytest.raises(RecordError):
+        drive_errors(record, np.ones(500, int), 1.8, FIRST_EDGE, PERIOD)
+    del record["q"]
+    with pytest.raises(RecordError):
+        drive_errors(record, sampled, 1.8, FIRST_EDGE, PERIOD)
 
 
 def test_drive_bits_need_q():
@@ -273,10 +308,12 @@ def test_wake_post_reads_a_known_record(tmp_path):
     en = np.interp(time, [0, enable, enable + 1e-9, time[-1]], [0, 0, 1.8, 1.8])
     # vcm settles to 0.88 V, 20 mV under vdd/2, well before ready
     vcm = 0.88 - 0.9 * np.exp(-time / 1e-6)
+    record["en"] = en
+    record["vcm"] = vcm
+    record = with_drive(record, bits)
     columns = [record["time"]]
-    q = np.interp(time, record["time"], with_drive(dict(record), bits)["q"])
-    for wave in (en, record["ready"], record["dout"], vcm, q):
-        columns += [record["time"], wave]
+    for name in ("en", "ready", "dout", "vcm", "q"):
+        columns += [record["time"], record[name]]
     np.savetxt(tmp_path / "wake.txt", np.column_stack(columns)[:, 1:])
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "wake_post.py")], env=env,

@@ -37,6 +37,16 @@ def test_fit_noise_recovers_a_first_order_term():
     assert fit["floor"] == pytest.approx(130e-9, rel=1e-3)
 
 
+def test_fit_noise_places_a_corner_of_a_few_hertz():
+    # a leaker on DAC1's gate at 125 C: a 2.5 Hz corner on a 130 nV floor
+    frequency = np.logspace(0, math.log10(20e3), 44)
+    corner = 10 ** 0.4
+    density = np.sqrt((130e-9) ** 2 + (20e-6) ** 2 / (1 + (frequency / corner) ** 2))
+    fit = fit_noise(frequency, density)
+    assert fit["corner"] == pytest.approx(corner, rel=1e-6)
+    assert fit["lorentz"] == pytest.approx(20e-6, rel=1e-3)
+
+
 def test_fit_noise_sees_a_doubled_floor():
     frequency = np.logspace(1, math.log10(20e3), 30)
     fit = fit_noise(frequency, np.full(30, 240e-9))
