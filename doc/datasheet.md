@@ -31,7 +31,7 @@ the input resistors' type, so the full scale of ±0.8 V tracks the resistors. A 
 | loop filter | L(s) = k1/(sT)^2 + k2/(sT), k1 = 1, k2 = 1.5, NTF(z) = (1 - z^-1)^2 |
 | R1, C1, I1 | 100 kOhm per side, about 8 pF per side, 4 uA per side |
 | R2, C2, I2 | 200 kOhm, about 1.5 pF, 0.75 uA |
-| k2/k1 with the drawn sizes | about 1.59 at tt, 2.0 at ss_cold, 1.25 at ff_hot |
+| k2/k1 with the drawn sizes | 1.59 at tt, 1.94 at ss_cold, 1.30 at ff_hot (model bench, run G) |
 | first integrator (int1) area | 290 um x 520 um, drawn (build/int1.gds) |
 
 ## Pins

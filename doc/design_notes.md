@@ -10,7 +10,7 @@ Each failure met while designing the first transistor cut, with its cause and fi
   leaker is now a stack of three W=0.42 L=8 devices gated by the start-up signal, so it also draws
   nothing once the bias runs.
 - **Start-up latched with the core off on a supply ramp.** The sense node followed vdd through the
-  sense device's junction and overlap capacitance and bias_ok rose at 1.04 V. A 0.05 pF MIM
+  sense device's junction and overlap capacitance and bias_ok rose at 1.04 V. A 0.1 pF MIM
   capacitor on the sense node and a narrow LVT sense device fixed it.
 - **bias_ok early at ff_hot.** The core crawled up slowly after the kick with about 20 pF of mirror
   gate on its PMOS node, and bias_ok rose between 0.9 and 1.15 V. The OTA outputs now have their own
