@@ -607,6 +607,46 @@ def band_rms(frequency, density, low=10.0, high=BAND_HZ):
     return float(np.sqrt(np.sum(np.diff(frequency[inside]) * 0.5 * (power[1:] + power[:-1]))))
 
 
+def gain_table(swings, gains_db):
+    """(swing, loaded gain in dB) pairs of an output-range sweep, up to the first point that does not grow.
+
+    The servo's first target is zero, so the first swing is the OTA's own output offset, taken as zero.
+    """
+    swings = np.abs(np.asarray(swings, dtype=float))
+    gains_db = np.asarray(gains_db, dtype=float)
+    if len(swings) < 2 or len(swings) != len(gains_db) or not np.all(np.isfinite(gains_db)):
+        raise ModelError("a gain table needs a sweep of at least two finite points")
+    table = [(0.0, float(gains_db[0]))]
+    for swing, gain in zip(swings[1:], gains_db[1:]):
+        if swing <= table[-1][0]:
+            break
+        table.append((float(swing), float(gain)))
+    if len(table) < 2:
+        raise ModelError(f"output swing does not grow along the sweep: {np.round(swings, 3).tolist()}")
+    return table
+
+
+# DAC1's gate time constant by corner, from the hold run of DAC1 with its gate's DC path. Until a
+# corner has one, its step is held through every record, as leakage alone gives seconds or more.
+DAC1_TAU_S = {}
+DAC1_TAU_HELD = 1e3
+
+
+def dac1_time_constant():
+    """DAC1's gate time constant for this corner: $SIGNOFF_DAC1_TAU, else DAC1_TAU_S, else held."""
+    text = os.environ.get("SIGNOFF_DAC1_TAU")
+    if text:
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ModelError(f"SIGNOFF_DAC1_TAU is not a number: {text!r}") from error
+    else:
+        value = DAC1_TAU_S.get(os.environ.get("SIGNOFF_CORNER", ""), DAC1_TAU_HELD)
+    if not value > 0:
+        raise ModelError(f"DAC1's gate time constant must be positive, got {value}")
+    return value
+
+
 def output_range(swings, gains_db, drop_db=6.0):
     """|Differential output| where the loaded gain first falls `drop_db` below its value at zero swing.
 
@@ -687,7 +727,11 @@ def parameters(folders):
         "t_ota": max(wake["t_ota"], 0.0),
         "t_release": wake["t_release"],
         "dac1_step": wake["i1_run"] / loop["i1_q1"] - 1.0,
+        "dac1_tau": dac1_time_constant(),
     }
+    for n in (1, 2):
+        params[f"gain{n}_table"] = gain_table([loop[f"sweep{n}_swing_{k}"] for k in range(SWEEP_POINTS)],
+                                              [loop[f"sweep{n}_gain_{k}"] for k in range(SWEEP_POINTS)])
     params["t_cmp"], params["vos_cmp"] = comparator(os.path.join(folders["cmp"], "cmp.txt"))
     for n in (1, 2):
         table = read_columns(os.path.join(folders[f"noise{n}"], "noise.txt"), 2)
@@ -708,7 +752,7 @@ def parameters(folders):
 
 
 MODEL_NAMES = ("r1", "c1", "r2", "c2", "i1_q1", "i1_q0", "i2_q1", "i2_q0", "gain1", "gain2", "ugf1", "ugf2",
-               "swing1", "swing2", "t_cmp", "vos_cmp", "t_bias_ok", "t_ota", "t_release", "dac1_step",
+               "swing1", "swing2", "t_cmp", "vos_cmp", "t_bias_ok", "t_ota", "t_release", "dac1_step", "dac1_tau",
                "noise1_floor", "noise1_flicker", "noise1_lorentz", "noise1_corner",
                "noise2_floor", "noise2_flicker", "noise2_lorentz", "noise2_corner")
 
@@ -728,6 +772,9 @@ def write_parameters(path, params, source):
                      "floor^2 + flicker^2/f + lorentz^2/(1 + (f/corner)^2)\n")
         for name in MODEL_NAMES:
             handle.write(f"{name} {params[name]:.9g}\n")
+        for n in (1, 2):
+            for index, (swing, gain) in enumerate(params.get(f"gain{n}_table", ())):
+                handle.write(f"gain{n}_swing_{index} {swing:.9g}\ngain{n}_db_{index} {gain:.9g}\n")
 
 
 def block_runs(env, folder=None, limit=MAX_NGSPICE):

@@ -35,7 +35,8 @@ module baudwake_analog (
     real t_bias_ok = 3e-6;       // pd falling to bias_ok
     real t_ota = 6.6e-6;         // pd falling to settled OTAs
     real t_release = 8e-6;       // pd falling to DAC1 gate-filter release
-    real dac1_step = 0.0;        // DAC1 relative current change held on its gate after the release
+    real dac1_step = 0.0;        // DAC1 relative current change coupled onto its gate at the release
+    real dac1_tau = 1e3;         // s, decay of that change through the gate's DC path
     real noise1_floor = 108e-9;  // first integrator, input-referred, V/rtHz
     real noise1_flicker = 3.2e-6;  // V/rtHz at 1 Hz
     real noise2_floor = 81e-9;   // second integrator, referred to its input (R2 alone)
@@ -45,6 +46,14 @@ module baudwake_analog (
     real noise2_lorentz = 0.0;
     real noise2_corner = 10.0;
 
+    // Loaded gain against differential output, from the block runs' output-range sweep. With no
+    // table the gain is flat.
+    localparam int TABLE = 32;
+    real table_swing [0:1][0:TABLE-1];
+    real table_db [0:1][0:TABLE-1];
+    integer table_size [0:1] = '{0, 0};
+    real table_error [0:1][0:TABLE-1];  // summing-node error beyond the linear gain, V
+
     localparam int SECTIONS = 11;       // flicker sections, two a decade
     localparam real FLICKER_LOW = 3.0;  // Hz, lowest section corner
     localparam real TWO_PI = 6.283185307179586;
@@ -53,10 +62,10 @@ module baudwake_analog (
     integer seed = 1;
 
     task read_parameters(input string path);
-        integer handle, fields, number, index, stop;
+        integer handle, fields, number, index, stop, point, found;
         string line, text;
         // Icarus scans %s into vectors, not strings, and cannot compare strings in a case
-        reg [8*64-1:0] name_bits, rest_bits;
+        reg [8*64-1:0] name_bits, rest_bits, key;
         real value;
 
         handle = $fopen(path, "r");
@@ -98,6 +107,7 @@ module baudwake_analog (
             else if (name_bits == "t_ota") t_ota = value;
             else if (name_bits == "t_release") t_release = value;
             else if (name_bits == "dac1_step") dac1_step = value;
+            else if (name_bits == "dac1_tau") dac1_tau = value;
             else if (name_bits == "noise1_floor") noise1_floor = value;
             else if (name_bits == "noise1_flicker") noise1_flicker = value;
             else if (name_bits == "noise2_floor") noise2_floor = value;
@@ -106,7 +116,26 @@ module baudwake_analog (
             else if (name_bits == "noise1_corner") noise1_corner = value;
             else if (name_bits == "noise2_lorentz") noise2_lorentz = value;
             else if (name_bits == "noise2_corner") noise2_corner = value;
-            else $fatal(1, "baudwake_analog: %s:%0d: unknown parameter '%0s'", path, number, name_bits);
+            else begin
+                found = 0;
+                for (int n = 0; n < 2; n++)
+                    for (point = 0; point < TABLE; point++) begin
+                        $sformat(key, "gain%0d_swing_%0d", n + 1, point);
+                        if (name_bits == key) begin
+                            table_swing[n][point] = value;
+                            if (point >= table_size[n]) table_size[n] = point + 1;
+                            found = 1;
+                        end
+                        $sformat(key, "gain%0d_db_%0d", n + 1, point);
+                        if (name_bits == key) begin
+                            table_db[n][point] = value;
+                            if (point >= table_size[n]) table_size[n] = point + 1;
+                            found = 1;
+                        end
+                    end
+                if (!found)
+                    $fatal(1, "baudwake_analog: %s:%0d: unknown parameter '%0s'", path, number, name_bits);
+            end
         end
         $fclose(handle);
     endtask
@@ -124,7 +153,42 @@ module baudwake_analog (
                 || noise1_lorentz < 0 || noise2_lorentz < 0)
             $fatal(1, "baudwake_analog: noise densities must not be negative");
         if (noise1_corner <= 0 || noise2_corner <= 0) $fatal(1, "baudwake_analog: noise corners must be positive");
+        if (dac1_tau <= 0) $fatal(1, "baudwake_analog: dac1_tau must be positive");
     endtask
+
+    // GAIN AGAINST SWING
+    // The sweep gives the incremental gain g(v) at each output, so the summing node of an OTA at
+    // output v sits at the integral of dv/g. The part of it beyond v/g(0) enters the loop
+    // equations as an input, odd in v since the integrators are fully differential.
+    task automatic build_tables();
+        real inverse, last_inverse;
+        for (int n = 0; n < 2; n++) begin
+            if (table_size[n] == 1) $fatal(1, "baudwake_analog: gain%0d table needs at least two points", n + 1);
+            for (int k = 0; k < table_size[n]; k++) begin
+                if (table_swing[n][k] < 0 || (k > 0 && table_swing[n][k] <= table_swing[n][k - 1]))
+                    $fatal(1, "baudwake_analog: gain%0d table swings must start at zero or above and grow", n + 1);
+                inverse = $pow(10.0, -table_db[n][k] / 20.0);
+                if (k == 0) table_error[n][k] = 0.0;
+                else table_error[n][k] = table_error[n][k - 1]
+                        + 0.5 * (inverse + last_inverse) * (table_swing[n][k] - table_swing[n][k - 1])
+                        - $pow(10.0, -table_db[n][0] / 20.0) * (table_swing[n][k] - table_swing[n][k - 1]);
+                last_inverse = inverse;
+            end
+        end
+    endtask
+
+    function automatic real swing_error(input integer n, input real v);
+        real size, share, slope;
+        integer k;
+        if (table_size[n] == 0) return 0.0;
+        size = v < 0 ? -v : v;
+        k = 1;
+        while (k < table_size[n] - 1 && table_swing[n][k] < size) k = k + 1;
+        if (size <= table_swing[n][0]) return 0.0;
+        slope = (table_error[n][k] - table_error[n][k - 1]) / (table_swing[n][k] - table_swing[n][k - 1]);
+        share = table_error[n][k - 1] + slope * (size - table_swing[n][k - 1]);
+        return v < 0 ? -share : share;
+    endfunction
 
     // LOOP EQUATIONS
     // Each integrator is an OTA of DC gain A and crossover wu around R and C. With x the OTA input
@@ -345,6 +409,7 @@ module baudwake_analog (
     logic ota_on = 1'b0;
     logic released = 1'b0;
     logic stepped = 1'b0;        // gate filter released and integrators running
+    real step_time = 0.0;        // s, when the release step was coupled onto DAC1's gate
     logic configured = 1'b0;
     logic held = 1'b1;           // integrators shorted or unpowered since the last step
     integer wake_count = 0;
@@ -352,7 +417,7 @@ module baudwake_analog (
     function automatic real dac1_current();
         real current;
         current = feedback ? 2.0 * i1_q1 : -2.0 * i1_q0;
-        if (stepped) current = current * (1.0 + dac1_step);
+        if (stepped) current = current * (1.0 + dac1_step * $exp(-($realtime * 1e-9 - step_time) / dac1_tau));
         return bias_ok ? current : 0.0;
     endfunction
 
@@ -364,7 +429,7 @@ module baudwake_analog (
 
     // Bring the state to now with the inputs held since the last call, vin linear in between.
     task automatic advance();
-        real now, h, b0 [0:3], step [0:3], next [0:3];
+        real now, h, b0 [0:3], step [0:3], next [0:3], error1, error2;
         integer slot;
         now = $realtime * 1e-9;
         h = now - last_time;
@@ -377,17 +442,19 @@ module baudwake_analog (
         if (held) begin
             for (int k = 0; k < 4; k++) s[k] = 0.0;
         end else begin
-            b0[0] = (last_vin + noise1) / (r1 * c1) - dac1_current() / c1;
-            b0[1] = 0.0;
-            b0[2] = noise2 / (r2 * c2) - dac2_current() / c2;
-            b0[3] = 0.0;
+            error1 = TWO_PI * ugf1 * swing_error(0, s[1]);
+            error2 = TWO_PI * ugf2 * swing_error(1, s[3]);
+            b0[0] = (last_vin + noise1) / (r1 * c1) - dac1_current() / c1 + error1;
+            b0[1] = -error1;
+            b0[2] = noise2 / (r2 * c2) - dac2_current() / c2 + error2;
+            b0[3] = -error2;
             step[0] = (vin - last_vin) / (r1 * c1);
 
             h = 1e-12 * $floor(h * 1e12 + 0.5);  // whole picoseconds, so repeated steps hit the cache
             lookup(h, slot);
             for (int row = 0; row < 4; row++) begin
-                next[row] = cache_g0[16*slot + 4*row] * b0[0] + cache_g0[16*slot + 4*row + 2] * b0[2]
-                          + cache_g1[16*slot + 4*row] * step[0];
+                next[row] = cache_g1[16*slot + 4*row] * step[0];
+                for (int j = 0; j < 4; j++) next[row] += cache_g0[16*slot + 4*row + j] * b0[j];
                 for (int j = 0; j < 4; j++) next[row] += cache_p[16*slot + 4*row + j] * s[j];
             end
             for (int k = 0; k < 4; k++) s[k] = next[k];
@@ -419,6 +486,7 @@ module baudwake_analog (
         if ($value$plusargs("params=%s", path)) read_parameters(path);
         if ($value$plusargs("seed=%d", seed)) begin end
         check_parameters();
+        build_tables();
         build_matrix();
         period = 195.3125e-9;
         if ($value$plusargs("noise_period=%f", period)) begin end
@@ -459,7 +527,7 @@ module baudwake_analog (
                 1: ota_on = 1'b1;
                 default: begin
                     released = 1'b1;
-                    if (!rst_int) stepped = 1'b1;
+                    if (!rst_int) take_step();
                 end
             endcase
             held = pd || rst_int || !ota_on;
@@ -470,8 +538,13 @@ module baudwake_analog (
     // integrator release (rstb rising) does so, so the step is taken at the later of the two.
     always @(rst_int) begin
         advance();
-        if (released && !rst_int) stepped = 1'b1;
+        if (released && !rst_int && !stepped) take_step();
     end
+
+    task automatic take_step();
+        stepped = 1'b1;
+        step_time = $realtime * 1e-9;
+    endtask
 
     // COMPARATOR AND DACS
     always @(posedge clk_cmp) if (clk_cmp === 1'b1) begin

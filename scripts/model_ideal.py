@@ -25,7 +25,7 @@ I2 = K2 * I1 * CLOCK_PERIOD / (R2 * C1)
 IDEAL = {
     "r1": R1, "c1": C1, "r2": R2, "c2": C2, "i1_q1": I1, "i1_q0": I1, "i2_q1": I2, "i2_q0": I2,
     "gain1": 1e12, "gain2": 1e12, "ugf1": 1e12, "ugf2": 1e12, "swing1": 100.0, "swing2": 100.0,
-    "t_cmp": 0.0, "vos_cmp": 0.0, "t_bias_ok": 1e-6, "t_ota": 2e-6, "t_release": 3e-6, "dac1_step": 0.0,
+    "t_cmp": 0.0, "vos_cmp": 0.0, "t_bias_ok": 1e-6, "t_ota": 2e-6, "t_release": 3e-6, "dac1_step": 0.0, "dac1_tau": 1e3,
     "noise1_floor": 0.0, "noise1_flicker": 0.0, "noise1_lorentz": 0.0, "noise1_corner": 10.0,
     "noise2_floor": 0.0, "noise2_flicker": 0.0, "noise2_lorentz": 0.0, "noise2_corner": 10.0,
 }

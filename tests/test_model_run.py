@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from analysis.bitstream import CLOCK_PERIOD, RecordError, density
 from analysis.ideal_loop import window_density
-from analysis.model_run import (CMP_CLOCKS, MODEL_NAMES, ModelError, band_rms, comparator, fit_noise, full_scale, output_range, read_figures,
+from analysis.model_run import (CMP_CLOCKS, DAC1_TAU_HELD, MODEL_NAMES, ModelError, band_rms, comparator, dac1_time_constant,
+                                fit_noise, full_scale, gain_table, output_range, read_figures,
                                 run_model, write_parameters)
 from mod import agreement_pct
 
@@ -155,7 +156,7 @@ IDEAL = {
     "r1": 100e3, "c1": 8e-12, "r2": 200e3, "c2": 1.5e-12, "i1_q1": 4e-6, "i1_q0": 4e-6,
     "i2_q1": 1.5 * 4e-6 * CLOCK_PERIOD / (200e3 * 8e-12), "i2_q0": 1.5 * 4e-6 * CLOCK_PERIOD / (200e3 * 8e-12),
     "gain1": 1e12, "gain2": 1e12, "ugf1": 1e12, "ugf2": 1e12, "swing1": 100.0, "swing2": 100.0,
-    "t_cmp": 0.0, "vos_cmp": 0.0, "t_bias_ok": 1e-6, "t_ota": 2e-6, "t_release": 3e-6, "dac1_step": 0.0,
+    "t_cmp": 0.0, "vos_cmp": 0.0, "t_bias_ok": 1e-6, "t_ota": 2e-6, "t_release": 3e-6, "dac1_step": 0.0, "dac1_tau": 1e3,
     "noise1_floor": 0.0, "noise1_flicker": 0.0, "noise1_lorentz": 0.0, "noise1_corner": 10.0,
     "noise2_floor": 0.0, "noise2_flicker": 0.0, "noise2_lorentz": 0.0, "noise2_corner": 10.0,
 }
@@ -169,6 +170,69 @@ def test_ideal_model_gives_the_difference_equation_densities(tmp_path):
         bits, figures = run_model(str(tmp_path), params, "dc", 256, vin=vin)
         skip = int(figures["decisions_before_ready"]) - 1
         assert density(bits) == pytest.approx(window_density(vin / 0.8, skip, first_bit=0, settle=1), abs=1e-12)
+
+
+def model_density(tmp_path, name, params, vin):
+    path = str(tmp_path / f"{name}.txt")
+    write_parameters(path, params, "test")
+    bits, _ = run_model(str(tmp_path), path, name, 256, vin=vin)
+    return density(bits)
+
+
+def test_gain_table_acts_as_the_gain_it_holds(tmp_path):
+    # a table that drops from 69.5 to 40 dB at once must act as a flat gain of 40 dB, and a flat
+    # table must change nothing
+    base = dict(IDEAL, gain1=3000.0, gain2=3000.0, ugf1=40e6, ugf2=40e6)
+    top = 20 * math.log10(3000.0)
+    for vin in (-0.5, 0.6):
+        flat = model_density(tmp_path, "flat", base, vin)
+        low = model_density(tmp_path, "low", dict(base, gain1=100.0), vin)
+        table = model_density(tmp_path, "table", dict(base, gain1_table=[(0.0, top), (1e-4, 40.0), (5.0, 40.0)]), vin)
+        same = model_density(tmp_path, "same", dict(base, gain1_table=[(0.0, top), (5.0, top)]), vin)
+        assert abs(low - flat) > 1e-3
+        assert table == pytest.approx(low, abs=2.5e-4)
+        assert same == flat
+
+
+def test_gain_table_rejects_a_shrinking_swing(tmp_path):
+    params = tmp_path / "params.txt"
+    write_parameters(str(params), IDEAL, "test")
+    with open(params, "a") as handle:
+        handle.write("gain1_swing_0 0\ngain1_db_0 60\ngain1_swing_1 0.5\ngain1_db_1 60\n"
+                     "gain1_swing_2 0.4\ngain1_db_2 50\n")
+    with pytest.raises(ModelError, match="must start at zero or above and grow"):
+        run_model(str(tmp_path), str(params), "dc", 16)
+
+
+def test_gain_table_from_a_sweep():
+    table = gain_table([0.002, 0.1, 0.2, 0.3, 0.29], [65.7, 65.6, 65.4, 65.0, 40.0])
+    assert table == [(0.0, 65.7), (0.1, 65.6), (0.2, 65.4), (0.3, 65.0)]
+    with pytest.raises(ModelError):
+        gain_table([0.1, 0.0], [60, 60])
+    with pytest.raises(ModelError):
+        gain_table([0.0, 0.1], [60, float("nan")])
+
+
+def test_release_step_decays_with_its_time_constant(tmp_path):
+    # DAC1 5 % high from the release: held, it scales the density by 1/1.05; with a 1 ns time
+    # constant it is gone long before ready
+    stepped = dict(IDEAL, dac1_step=0.05)
+    plain = model_density(tmp_path, "plain", IDEAL, 0.6)
+    held = model_density(tmp_path, "held", stepped, 0.6)
+    gone = model_density(tmp_path, "gone", dict(stepped, dac1_tau=1e-9), 0.6)
+    assert held == pytest.approx(plain / 1.05, abs=5e-3)
+    assert gone == pytest.approx(plain, abs=5e-4)
+
+
+def test_dac1_time_constant_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DAC1_TAU", "0.02")
+    assert dac1_time_constant() == pytest.approx(0.02)
+    monkeypatch.setenv("SIGNOFF_DAC1_TAU", "fast")
+    with pytest.raises(ModelError):
+        dac1_time_constant()
+    monkeypatch.delenv("SIGNOFF_DAC1_TAU")
+    monkeypatch.setenv("SIGNOFF_CORNER", "no_such_corner")
+    assert dac1_time_constant() == DAC1_TAU_HELD
 
 
 def test_model_fails_on_an_unknown_parameter(tmp_path):
