@@ -476,6 +476,23 @@ def decks(env):
     }
 
 
+CPU_FIGURE = "ngspice_user_cpu_s"
+
+
+def finish_ngspice(process, log):
+    """Wait for an ngspice run, write its user CPU at the end of its log, close the log, return its status.
+
+    The CPU comes from the kernel's accounting of the finished child (wait4), so it holds whatever
+    the run printed or however it ended.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log.flush()
+    log.write(f"\n{CPU_FIGURE} = {usage.ru_utime:.2f}\n")
+    log.close()
+    return process.returncode
+
+
 def run_decks(folder, texts, limit=MAX_NGSPICE):
     """Run each deck in its own sub-folder, at most `limit` ngspice at once; returns {name: folder}."""
     pending = list(texts.items())
@@ -491,9 +508,7 @@ def run_decks(folder, texts, limit=MAX_NGSPICE):
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
             running.append((name, path, process, log))
         name, path, process, log = running.pop(0)
-        process.wait()
-        log.close()
-        if process.returncode != 0:
+        if finish_ngspice(process, log) != 0:
             failed.append(f"{name}: ngspice exited {process.returncode} (see {path}/run.log)")
         done[name] = path
     if failed:

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, average,
                                 dc_error_pct, density, drive_errors, mid_error_pct, read_wrdata, valid_bits)
-from analysis.model_run import NOISE_AMPLITUDES, block_runs, environment, run_model, write_parameters
+from analysis.model_run import NOISE_AMPLITUDES, block_runs, environment, finish_ngspice, run_model, write_parameters
 
 INPUTS_V = (-0.4, 0.0, 0.4)
 ENABLE = 1e-6
@@ -104,9 +104,8 @@ def main():
         model = error
     failed = []
     for vin, folder, process, log in runs:
-        if process.wait() != 0:
+        if finish_ngspice(process, log) != 0:
             failed.append(f"ngspice exited {process.returncode} at vin = {vin} V (see {folder}/run.log)")
-        log.close()
     if isinstance(model, RecordError):
         failed.append(f"model: {model}")
     if failed:

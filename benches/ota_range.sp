@@ -127,5 +127,6 @@ let gain1_db = gain1[0]
 let gain2_db = gain2[0]
 print gain1_db range1_v gain2_db range2_v
 print swing1 gain1 swing2 gain2 > range_sweep.txt
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -54,5 +54,6 @@ if v1n_low < v1p_low
   let v1_side_low_v = v1n_low
 end
 print ready_us v1_peak_v v2_peak_v v1_side_high_v v1_side_low_v
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

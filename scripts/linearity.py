@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from analysis.bitstream import CLOCK_PERIOD, DENSITY_CLOCKS, FIRST_EDGE, FULL_SCALE_V, RecordError
 from analysis.ideal_loop import window_density
-from analysis.model_run import environment
+from analysis.model_run import CPU_FIGURE, environment
 import mod
 
 LEVELS_V = tuple(round(0.175 * k, 3) for k in range(-4, 5))
@@ -47,36 +47,34 @@ def run_all(env):
         while pending and len(running) < MAX_RUNS:
             vin, folder = pending.pop(0)
             log = open(os.path.join(folder, "run.log"), "w")
-            command = ["/usr/bin/time", "-f", "user_cpu_s = %U", "-o", "cpu.txt", "ngspice", "-b", "run.sp"]
-            running.append((vin, folder, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT),
-                            log))
-        waiting = True
-        while waiting:
-            for index, (vin, folder, process, log) in enumerate(running):
-                if process.poll() is not None:
-                    log.close()
-                    if process.returncode != 0:
-                        failed.append(f"ngspice exited {process.returncode} at vin = {vin} V (see {folder}/run.log)")
-                    running.pop(index)
-                    waiting = False
-                    break
-            else:
-                try:
-                    running[0][2].wait(timeout=5)
-                except subprocess.TimeoutExpired:
-                    pass
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running.append((vin, folder, process, log))
+
+        # the first run to end, whichever it is
+        pid, status, usage = os.wait4(-1, 0)
+        index = next((k for k, entry in enumerate(running) if entry[2].pid == pid), None)
+        if index is None:
+            continue
+        vin, folder, process, log = running.pop(index)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.write(f"\n{CPU_FIGURE} = {usage.ru_utime:.2f}\n")
+        log.close()
+        if process.returncode != 0:
+            failed.append(f"ngspice exited {process.returncode} at vin = {vin} V (see {folder}/run.log)")
     if failed:
         raise RecordError("; ".join(failed))
 
 
 def read_cpu(folder):
-    try:
-        with open(os.path.join(folder, "cpu.txt")) as handle:
-            for line in handle:
-                if line.startswith("user_cpu_s = "):
-                    return float(line.split("=")[1])
-    except (OSError, ValueError):
-        pass
+    """User CPU of a run from its log, or from the time(1) file of runs made before the log held it."""
+    for name, key in (("run.log", CPU_FIGURE), ("cpu.txt", "user_cpu_s")):
+        try:
+            with open(os.path.join(folder, name), errors="replace") as handle:
+                for line in handle:
+                    if line.startswith(key + " = "):
+                        return float(line.split("=")[1])
+        except (OSError, ValueError):
+            pass
     return None
 
 
