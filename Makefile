@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet linearity signoff clean
+.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet linearity model_crossing cpu_top signoff clean
 
 all: build
 
@@ -46,6 +46,14 @@ model_ideal:
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh
 crossings: build
 	sh scripts/crossings.sh $(CROSSINGS)
+
+# The model bench alone at the crossing with the lowest k2/k1
+model_crossing: build
+	sh scripts/crossings.sh --only model ss_cold_rclow
+
+# User CPU of the top-level deck's variants at tt, from the corner files of the linearity run
+cpu_top: build
+	python3 scripts/cpu_top.py $(LINEARITY_OUT)/spec/linearity/tt build/cpu_top_tt
 
 # The transistor loop's DC transfer at nine levels at tt, against the ideal loop (runs/linearity_tt.md)
 LINEARITY_OUT := build/linearity_tt

@@ -1,10 +1,15 @@
 #!/bin/sh
-# Usage: scripts/crossings.sh CORNER...
+# Usage: scripts/crossings.sh [--only BENCH] CORNER...
 
 config=benches/crossings.toml
 benches="bias int1_ac int2_ac cmp dac seq_check offset"
 status=0
+only=
 
+if [ "${1:-}" = --only ]; then
+    only=$2
+    shift 2
+fi
 if [ $# -eq 0 ]; then
     echo "crossings: name at least one corner of $config" >&2
     exit 2
@@ -15,6 +20,7 @@ run() {
     corner=$1
     bench=$2
     shift 2
+    [ -z "$only" ] || [ "$only" = "$bench" ] || return 0
     log=runs/crossings/$corner.$bench.txt
     command="signoff sim $config $bench --corner $corner --samples 0 -j 1${*:+ $*}"
     {
@@ -33,9 +39,12 @@ for corner in "$@"; do
     done
 
     # -6 DBFS SWING AT THE PASSIVES-AGAINST-TRANSISTORS CROSSING
-    # The sine takes the full scale that the offset bench read at the same corner.
+    # The sine takes the full scale that the offset bench read at the same corner. The lowest k2/k1
+    # of the ranges (about 1.19) is here too, so the model bench runs once at this corner.
     if [ "$corner" = ss_cold_rclow ]; then
+        run "$corner" model
         run "$corner" ota_range
+        [ -z "$only" ] || [ "$only" = swing ] || continue
         full_scale=$(sed -n 's/.*fs_v=\([-0-9.eE+]*\).*/\1/p' "runs/crossings/$corner.offset.txt" | head -n 1)
         if [ -z "$full_scale" ]; then
             echo "crossings: no fs_v in runs/crossings/$corner.offset.txt, swing not run" >&2
