@@ -70,7 +70,8 @@ flow:
 # The model runs are `signoff sim $(CONFIG) model --corner X --out build/ds_model_X`. The wake and mod
 # runs are copied into build/ from the checkout that made them, and keep their folder names.
 DATASHEET_RUNS := --model build/ds_model_tt build/ds_model_ss_cold build/ds_model_ff_hot \
-	--params build/ds_model_tt/spec/model/tt/params.txt --wake build/ds_wake_tt --mod build/ds_mod_tt
+	--params build/ds_model_tt/spec/model/tt/params.txt --wake build/ds_wake_tt --mod build/ds_mod_tt \
+	--linearity $(LINEARITY_OUT)
 
 datasheet:
 	python3 scripts/datasheet_plots.py $(DATASHEET_RUNS)

@@ -16,7 +16,7 @@ from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_ED
 from analysis.model_run import full_scale, run_model
 from analysis.spectrum import BAND_HZ, CLOCK_HZ, analyse_bits, power_spectrum, tone_frequency
 
-PLOTS = ("spectrum", "sndr", "wake", "density", "layout")
+PLOTS = ("spectrum", "sndr", "wake", "density", "layout", "inl")
 LIMITS = os.path.join(ROOT, "signoff", "baudwake.limits.toml")
 CONFIG = "signoff/baudwake.toml"
 
@@ -171,6 +171,14 @@ def load_density(options):
     return {"transistors": runs, "model": model, "params": options.params}
 
 
+def load_inl(options):
+    """Densities, INL and cubic of a linearity run, read from its records as make linearity reads them."""
+    folder, corner = run_folder(options.linearity, "linearity")
+    linearity = load_module(os.path.join(ROOT, "scripts", "linearity.py"), "linearity_run")
+    results = linearity.measure_all(folder, float(corners()[corner]["vdd"]))
+    return {"out": options.linearity, "corner": corner, "figures": linearity.analyse(results)}
+
+
 def load_layout(options):
     if not os.path.isfile(options.layout):
         raise PlotError(f"{options.layout} not found, run make layout and make plot first")
@@ -261,6 +269,34 @@ def draw_density(pyplot, data, output):
     save(pyplot, figure, output)
 
 
+def draw_inl(pyplot, data, output):
+    figures = data["figures"]
+    levels = np.array(figures["levels"])
+    fine = np.linspace(levels[0], levels[-1], 141)
+    x = fine / FULL_SCALE_V
+    line = np.polyfit(levels / FULL_SCALE_V, figures["densities"], 1)
+    cubic = figures["cubic"]
+    bow = 100 * (cubic[0] + cubic[1] * x + cubic[2] * x ** 2 + cubic[3] * x ** 3 - np.polyval(line, x))
+    figure, axes = pyplot.subplots(figsize=SIZE_IN)
+    axes.plot(levels, figures["inl"], "o", label=f"transistors, {data['corner']}")
+    axes.plot(fine, bow, "-", linewidth=0.8, label="fitted cubic less the same line")
+    axes.plot(levels, figures["ideal_inl"], "x", label="ideal loop, same window")
+    for bound in (-100 * figures["window_worst"], 100 * figures["window_worst"]):
+        axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
+    hd2, hd3 = figures["harmonics"]
+    axes.text(0.02, 0.05, f"cubic at -6 dBFS: HD2 {hd2:.1f} dBc, HD3 {hd3:.1f} dBc; "
+                          f"HD3 floor of the window {figures['floor_dbc']:.1f} dBc\n"
+                          f"dashed: worst error of the ideal loop's 256-clock window",
+              transform=axes.transAxes, fontsize=8, va="bottom")
+    axes.set_xlabel("DC input (V)")
+    axes.set_ylabel("density less best line (% FS)")
+    axes.legend(fontsize=8, loc="upper right")
+    axes.grid(True, linewidth=0.3)
+    axes.set_title("INL of the transistor loop, 256-clock triangular window after ready\n"
+                   + run_title(data["out"], "linearity", data["corner"]), fontsize=8)
+    save(pyplot, figure, output)
+
+
 def draw_layout(pyplot, data, output):
     figure, axes = pyplot.subplots(figsize=(3.6, 5.6))
     axes.imshow(pyplot.imread(data["image"]), interpolation="antialiased")
@@ -302,10 +338,11 @@ def save(pyplot, figure, output):
 # MAIN
 
 LOADERS = {"spectrum": load_spectrum, "sndr": load_sndr, "wake": load_wake, "density": load_density,
-           "layout": load_layout}
+           "layout": load_layout, "inl": load_inl}
 DRAWERS = {"spectrum": draw_spectrum, "sndr": draw_sndr, "wake": draw_wake, "density": draw_density,
-           "layout": draw_layout}
-NEEDS = {"spectrum": ["model"], "sndr": ["params"], "wake": ["wake"], "density": ["mod", "params"]}
+           "layout": draw_layout, "inl": draw_inl}
+NEEDS = {"spectrum": ["model"], "sndr": ["params"], "wake": ["wake"], "density": ["mod", "params"],
+         "inl": ["linearity"]}
 
 
 def arguments(argv):
@@ -316,6 +353,7 @@ def arguments(argv):
     parser.add_argument("--wake", metavar="OUT", help="a wake run (wake)")
     parser.add_argument("--mod", nargs="+", metavar="OUT", help="mod runs (density)")
     parser.add_argument("--layout", default="doc/int1_layout.png", help="the int1 layout image (layout)")
+    parser.add_argument("--linearity", metavar="OUT", help="a linearity run (inl)")
     parser.add_argument("--only", default=",".join(PLOTS), help=f"plots to draw, from {','.join(PLOTS)}")
     parser.add_argument("--output", default="doc/datasheet", help="folder for the PNG files")
     options = parser.parse_args(argv)
