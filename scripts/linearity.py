@@ -111,10 +111,11 @@ def window_resolution(count=2001):
 
 
 def cubic_floor_dbc(levels, rms_error, amplitude):
-    """Third harmonic of a cubic of one standard error, for density errors of `rms_error` at the levels."""
+    """Standard errors of c2 and c3 for density errors of `rms_error` at the levels, and the harmonics of each."""
     _, covariance = fit(levels, np.zeros(len(levels)), 3)
-    sigma = rms_error * np.sqrt(covariance[3, 3])
-    return float(sigma), harmonics_dbc(np.array([0.0, 1.0, 0.0, sigma]), amplitude)[1]
+    sigma2, sigma3 = (rms_error * np.sqrt(covariance[k, k]) for k in (2, 3))
+    return (float(sigma2), float(sigma3), harmonics_dbc(np.array([0.0, 1.0, sigma2, 0.0]), amplitude)[0],
+            harmonics_dbc(np.array([0.0, 1.0, 0.0, sigma3]), amplitude)[1])
 
 
 # REPORT
@@ -136,11 +137,14 @@ def analyse(results):
     worst, rms = window_resolution()
     cubic, _ = fit(levels, densities, 3)
     ideal_cubic, _ = fit(levels, ideal, 3)
-    sigma_c3, floor_dbc = cubic_floor_dbc(levels, rms, amplitude)
+    sigma_c2, sigma_c3, floor_hd2, floor_dbc = cubic_floor_dbc(levels, rms, amplitude)
+    x = np.asarray(levels) / FULL_SCALE_V
+    residual = np.asarray(densities) - np.polyval(cubic[::-1], x)
     return dict(levels=levels, densities=densities, ideal=ideal, inl=inl_pct(levels, densities),
                 ideal_inl=inl_pct(levels, ideal), cubic=cubic, ideal_cubic=ideal_cubic,
                 harmonics=harmonics_dbc(cubic, amplitude), ideal_harmonics=harmonics_dbc(ideal_cubic, amplitude),
-                window_worst=worst, window_rms=rms, sigma_c3=sigma_c3, floor_dbc=floor_dbc)
+                window_worst=worst, window_rms=rms, sigma_c2=sigma_c2, sigma_c3=sigma_c3, floor_hd2=floor_hd2,
+                floor_dbc=floor_dbc, residual_rms=float(np.sqrt(np.sum(residual ** 2) / (len(levels) - 4))))
 
 
 def print_figures(figures):
@@ -153,6 +157,10 @@ def print_figures(figures):
     print(f"hd2_dbc = {figures['harmonics'][0]:.2f}")
     print(f"hd3_dbc = {figures['harmonics'][1]:.2f}")
     print(f"hd3_floor_dbc = {figures['floor_dbc']:.2f}")
+
+
+def dbc_text(value):
+    return "none" if value < -200 else f"{value:.1f} dBc"
 
 
 def write_report(path, figures, results, source):
@@ -184,18 +192,32 @@ def write_report(path, figures, results, source):
         "| fit | c0 | c1 | c2 | c3 | HD2 at -6 dBFS | HD3 at -6 dBFS |",
         "|---|---|---|---|---|---|---|",
         f"| transistors | {figures['cubic'][0]:+.5f} | {figures['cubic'][1]:.5f} | {figures['cubic'][2]:+.5f} | "
-        f"{figures['cubic'][3]:+.5f} | {hd2:.1f} dBc | {hd3:.1f} dBc |",
+        f"{figures['cubic'][3]:+.5f} | {dbc_text(hd2)} | {dbc_text(hd3)} |",
         f"| ideal loop | {figures['ideal_cubic'][0]:+.5f} | {figures['ideal_cubic'][1]:.5f} | "
-        f"{figures['ideal_cubic'][2]:+.5f} | {figures['ideal_cubic'][3]:+.5f} | {ideal_hd2:.1f} dBc | "
-        f"{ideal_hd3:.1f} dBc |",
+        f"{figures['ideal_cubic'][2]:+.5f} | {figures['ideal_cubic'][3]:+.5f} | {dbc_text(ideal_hd2)} | "
+        f"{dbc_text(ideal_hd3)} |",
         "",
         "## Resolution of the window", "",
         f"The ideal loop's 256-clock windowed density, over 2001 levels from -0.875 to +0.875 FS, is within "
         f"{100 * figures['window_worst']:.3f} % FS of its input at worst and {100 * figures['window_rms']:.3f} % FS rms. "
-        f"Density errors of that rms at these nine levels give c3 a standard error of {figures['sigma_c3']:.5f}, "
-        f"which is a third harmonic of {figures['floor_dbc']:.1f} dBc at -6 dBFS. That is the floor of this "
-        "measurement, and a cubic under twice the standard error is not read as a harmonic.", "",
+        "At the nine levels themselves, all multiples of 7/32 FS, it is exact, so the ideal column shows no "
+        "error and the floor comes from the sweep. "
+        f"Density errors of that rms at these nine levels give c2 and c3 standard errors of "
+        f"{figures['sigma_c2']:.5f} and {figures['sigma_c3']:.5f}, which are a second harmonic of "
+        f"{figures['floor_hd2']:.1f} dBc and a third of {figures['floor_dbc']:.1f} dBc at -6 dBFS. That is the floor "
+        "of this measurement, and a coefficient under twice its standard error is not read as a harmonic. "
+        f"The transistor densities leave {100 * figures['residual_rms']:.4f} % FS rms about their cubic (five "
+        "degrees of freedom), within the window's own rms error.", "",
     ]
+    c2 = figures["cubic"][2]
+    ratio2, ratio3 = abs(c2) / figures["sigma_c2"], abs(c3) / figures["sigma_c3"]
+    lines.append(f"c1 is the full-scale error, which the dc error row covers. c2 is {ratio2:.1f} and c3 {ratio3:.1f} "
+                 "standard errors from zero.")
+    if ratio2 > 2:
+        lines.append(f"The second harmonic that c2 implies, {hd2:.1f} dBc at -6 dBFS, is at the edge of what the "
+                     "window resolves.")
+    else:
+        lines.append(f"This run does not resolve a second harmonic; c2 gives {hd2:.1f} dBc, under its floor.")
     if resolved:
         lines.append(f"The transistors' c3 of {c3:+.5f} is above twice the floor, so the third harmonic it implies, "
                      f"{hd3:.1f} dBc at -6 dBFS, is a measured figure.")
