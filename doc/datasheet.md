@@ -80,7 +80,10 @@ same corner. A figure at one corner only is taken where the specification sets i
 |---|---|---|---|---|---|---|---|
 | SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.73 | 81.04 | 80.00 | dB | model, noise estimated from .noise | G |
 | SNR, the same record | | 81.06 | 81.39 | 80.34 | dB | model | G |
-| largest harmonic, the same record | | -93.2 | -93.6 | -94.6 | dBc | model | G |
+| largest harmonic, the same record | | -93.2 | -93.6 | -94.6 | dBc | model with a flat OTA gain, so not the circuit's | G |
+| third harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | -86.4 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V | T |
+| second harmonic at -6 dBFS, from the same fit | | -82.6 | | | dBc | transistors, at the edge of the window's resolution | T |
+| INL against the best line, nine levels to ±0.7 V | | 0.027 | | | % FS | transistors, extracted int1 | T |
 | SNDR with the noise sources off (quantization and block limits) | | 83.17 | 83.78 | 82.51 | dB | model | G |
 | full scale, 2 I1 R1 | | 0.799 | 0.810 | 0.805 | V | block runs | G |
 | model against transistors, density at -0.4, 0, +0.4 V | at most 0.5 | 0.121 | 0.121 | 0.109 | % FS | model and extracted int1 | G |
@@ -145,6 +148,7 @@ their titles. These are design runs, not sign-off runs.
 | M | `signoff sim signoff/baudwake.toml mod --corner tt --out build/sim_mod_tt`, copied to build/ds_mod_tt | commit 9ff82bb, int1 extracted, other blocks schematic, with the model beside the transistors |
 | W | `signoff sim signoff/baudwake.toml wake --corner tt --out build/ds_wake_tt` | main checkout at commit 8163f7b, int1 extracted, records copied into build/ |
 | L | `make layout`, then `make plot` | build/int1.gds, doc/int1_layout.png |
+| T | `make linearity` (`signoff sim signoff/baudwake.toml linearity --corner tt --out build/linearity_tt`), runs/linearity_tt.md | commit 3ae736b, int1 extracted, other blocks schematic |
 
 ![Model output spectrum at the worst corner](datasheet/spectrum.png)
 
@@ -167,6 +171,17 @@ The transistor points are run M, which printed densities of -0.49697, +0.00036 a
 the plot reads the same from its records. The model curve sweeps the DC input with the tt parameters
 of run S over the same 256-clock window after ready. At -0.4, 0 and +0.4 V it reads -0.49818, 0 and
 +0.49818, within 0.12 % FS of run M.
+
+![INL at tt](datasheet/inl.png)
+
+The INL plot is run T. Each point is a whole top-level transient at one DC input, read over the
+256-clock window after ready, less the best straight line through all nine. The ideal loop reads
+exactly its input at these levels. The window's own error, up to 0.07 % FS and 0.012 % FS rms over
+the range, sets the floor of the fit, which is -94.4 dBc for the third harmonic and -88.9 dBc for the
+second at -6 dBFS. The cubic's c3 is 2.5 and c2 2.0 standard errors from zero, so the -86.4 dBc of
+HD3 is a measured figure and the -82.6 dBc of HD2 lies at the edge of what the window resolves. The
+model's harmonic in the characteristics table came from a flat OTA gain, and the model now takes
+each OTA's loaded gain against output swing from its loop block run.
 
 ![Wake-up at tt](datasheet/wake.png)
 
