@@ -24,6 +24,11 @@ ss_cold, ff_hot) are not repeated here.
 - **X2**: the bias bench at ff_hot_low run by `ngspice -b run.sp` on the deck that X1 wrote to
   build/crossings/ff_hot_low.bias/, with no time-out. It finished in 391 s.
 
+- **X3**: the model bench at ss_cold_rclow, `make model_crossing` (`sh scripts/crossings.sh --only
+  model ss_cold_rclow`, which runs `signoff sim benches/crossings.toml model --corner ss_cold_rclow
+  --samples 0 -j 1`) on 2026-12-24, on the working tree on top of commit 3ae736b with the model's
+  gain against swing and the noise fit from 1 Hz. Its log is runs/crossings/ss_cold_rclow.model.txt.
+
 ## Results
 
 | row or figure | limit | ff_hot_low | ss_hot_low | ff_cold_high | ss_cold_rclow | ff_hot_rchigh |
@@ -86,3 +91,25 @@ X1).
 ready rose 18.97 us after the start of the run (en at 1 us). Both integrators stay inside their
 OTA's range. v1 keeps 0.46 V of margin. v2 reaches nearly twice the plan's +-0.5 V and keeps
 0.15 V of margin, so OTA2's range is the closer of the two at this crossing.
+
+## Model at ss_cold_rclow
+
+Res and cap low at -40 C give the lowest k2/k1 of the specification's ranges, since R1 and R2 fall
+with the DAC currents while C1 falls less. The block runs of X3 read k2/k1 = 1.135, lower than the
+1.19 estimated by hand, and the model still meets the SNDR row there.
+
+| figure | X3 | limit |
+|---|---|---|
+| k2/k1 | 1.135 | |
+| full scale 2 I1 R1 | 0.8254 V | |
+| SNDR, -6 dBFS sine | 79.21 dB | at least 78 |
+| SNDR with the noise sources off | 80.48 dB | |
+| SNR | 79.55 dB | |
+| largest harmonic | -95.7 dBc | |
+| OTA1 and OTA2 output range (gain 6 dB down) | 1.127 V, 1.119 V | |
+
+The quantization margin is the smallest of any corner run so far (80.5 dB against 82.5 dB at ff_hot
+in run G), as expected from the lower k2/k1. The noise fit, now from 1 Hz, still puts int1's
+first-order term at the grid floor (0.1 Hz, 21.6 uV/rtHz). At -40 C the kit gives DAC1's filtered
+gate no DC path at all, so that term falls as 1/f^2 over the whole fitted range and the fit reads it
+as a corner below 1 Hz. It adds about 21 nV/rtHz at 100 Hz, a small part of the band's noise.
