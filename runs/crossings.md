@@ -94,8 +94,8 @@ OTA's range. v1 keeps 0.46 V of margin. v2 reaches nearly twice the plan's +-0.5
 
 ## Model at ss_cold_rclow
 
-Res and cap low at -40 C give the lowest k2/k1 of the specification's ranges, since R1 and R2 fall
-with the DAC currents while C1 falls less. The block runs of X3 read k2/k1 = 1.135, lower than the
+The DAC currents are set by the same poly resistors as R1 and R2, so k2/k1 moves mostly with C1, and
+res and cap low at -40 C give the lowest k2/k1 of the specification's ranges. The block runs of X3 read k2/k1 = 1.135, lower than the
 1.19 estimated by hand, and the model still meets the SNDR row there.
 
 | figure | X3 | limit |
