@@ -488,8 +488,11 @@ def finish_ngspice(process, log):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log.flush()
+    # The log keeps the time of ngspice's last write, which the bench times take as the run's end.
+    end = os.fstat(log.fileno()).st_mtime
     log.write(f"\n{CPU_FIGURE} = {usage.ru_utime:.2f}\n")
     log.close()
+    os.utime(log.name, (end, end))
     return process.returncode
 
 

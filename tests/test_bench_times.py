@@ -71,6 +71,16 @@ def test_finish_writes_the_child_cpu(tmp_path):
     assert float(figure) > 0.45
 
 
+def test_finish_keeps_the_time_of_the_last_write(tmp_path):
+    # the run ends at once, and is reaped a second later, as a bench that waits in turn does
+    log = open(tmp_path / "run.log", "w")
+    process = subprocess.Popen([sys.executable, "-c", "print(1)"], stdout=log, stderr=subprocess.STDOUT)
+    time.sleep(1.0)
+    ended = time.time() - 1.0
+    assert finish_ngspice(process, log) == 0
+    assert os.stat(tmp_path / "run.log").st_mtime == pytest.approx(ended, abs=0.5)
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_deck_line_prints_ngspice_cpu(tmp_path):
     deck = tmp_path / "run.sp"
