@@ -3,6 +3,15 @@
 Written from the output of `.ci/run` (its bench table comes from scripts/bench_times.py, which reads
 the modification times of each run's files). The runs are named in the README.
 
+From the run after run G on, scripts/bench_times.py also prints the user CPU of each ngspice run
+beside its wall time, from an `ngspice_user_cpu_s = ...` line at the end of the run's log. The
+command benches (mod, model) write that line from the kernel's count for each ngspice child, and a
+deck writes it with `shell sh $ROOT/scripts/ngspice_cpu.sh` as the last line of its .control
+section. A run whose log holds no such line is counted as unread, never as zero, so the deck
+benches read unread until their decks carry the line. `--runs` lists every run. ngspice's own
+rusage command cannot serve here, since this build reports wall time under both of its time
+keywords.
+
 ## Run A: `.ci/run` in a fresh clone, commit a055e94, 2026-12-23, 8 cores
 
 | bench | runs | longest run (min) | summed run time (min) |
