@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 
 import numpy as np
 
@@ -479,13 +480,15 @@ def decks(env):
 CPU_FIGURE = "ngspice_user_cpu_s"
 
 
-def finish_ngspice(process, log):
+def finish_ngspice(process, log, wait=True):
     """Wait for an ngspice run, write its user CPU at the end of its log, close the log, return its status.
 
     The CPU comes from the kernel's accounting of the finished child (wait4), so it holds whatever
-    the run printed or however it ended.
+    the run printed or however it ended. With wait false, a run still going returns None.
     """
-    _, status, usage = os.wait4(process.pid, 0)
+    pid, status, usage = os.wait4(process.pid, 0 if wait else os.WNOHANG)
+    if pid == 0:
+        return None
     process.returncode = os.waitstatus_to_exitcode(status)
     log.flush()
     # The log keeps the time of ngspice's last write, which the bench times take as the run's end.
@@ -510,8 +513,17 @@ def run_decks(folder, texts, limit=MAX_NGSPICE):
             log = open(os.path.join(path, "run.log"), "w")
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
             running.append((name, path, process, log))
-        name, path, process, log = running.pop(0)
-        if finish_ngspice(process, log) != 0:
+        # whichever run ends first frees its slot
+        ended = None
+        while ended is None:
+            for index, (name, path, process, log) in enumerate(running):
+                if finish_ngspice(process, log, wait=False) is not None:
+                    ended = running.pop(index)
+                    break
+            else:
+                time.sleep(0.2)
+        name, path, process, _ = ended
+        if process.returncode != 0:
             failed.append(f"{name}: ngspice exited {process.returncode} (see {path}/run.log)")
         done[name] = path
     if failed:

@@ -71,6 +71,15 @@ def test_finish_writes_the_child_cpu(tmp_path):
     assert float(figure) > 0.45
 
 
+def test_finish_without_waiting_leaves_a_running_child(tmp_path):
+    log = open(tmp_path / "run.log", "w")
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(1)"], stdout=log)
+    assert finish_ngspice(process, log, wait=False) is None
+    assert not log.closed
+    assert finish_ngspice(process, log) == 0
+    assert "ngspice_user_cpu_s = " in (tmp_path / "run.log").read_text()
+
+
 def test_finish_keeps_the_time_of_the_last_write(tmp_path):
     # the run ends at once, and is reaped a second later, as a bench that waits in turn does
     log = open(tmp_path / "run.log", "w")
