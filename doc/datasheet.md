@@ -81,6 +81,7 @@ same corner. A figure at one corner only is taken where the specification sets i
 | SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.73 | 81.04 | 80.00 | dB | model, noise estimated from .noise | G |
 | SNR, the same record | | 81.06 | 81.39 | 80.34 | dB | model | G |
 | largest harmonic, the same record | | -93.2 | -93.6 | -94.6 | dBc | model with a flat OTA gain, so not the circuit's | G |
+| largest harmonic, model with each OTA's gain against swing | | -92.0 | -98.7 | -94.6 | dBc | model, gain table from the loop block run's output-range sweep (runs/model_gain_swing.md) | R |
 | third harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | -86.4 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V | T |
 | second harmonic at -6 dBFS, from the same fit | | -82.6 | | | dBc | transistors, at the edge of the window's resolution | T |
 | INL against the best line, nine levels to ±0.7 V | | 0.027 | | | % FS | transistors, extracted int1 | T |
@@ -148,6 +149,7 @@ their titles. These are design runs, not sign-off runs.
 | M | `signoff sim signoff/baudwake.toml mod --corner tt --out build/sim_mod_tt`, copied to build/ds_mod_tt | commit 9ff82bb, int1 extracted, other blocks schematic, with the model beside the transistors |
 | W | `signoff sim signoff/baudwake.toml wake --corner tt --out build/ds_wake_tt` | main checkout at commit 8163f7b, int1 extracted, records copied into build/ |
 | L | `make layout`, then `make plot` | build/int1.gds, doc/int1_layout.png |
+| R | `signoff sim signoff/baudwake.toml model --corner X --out build/model_X` at tt, ss_cold and ff_hot | commits e0a2d50 to 467045b, int1 extracted, the model with gain against swing |
 | T | `make linearity` (`signoff sim signoff/baudwake.toml linearity --corner tt --out build/linearity_tt`), runs/linearity_tt.md | commit 3ae736b, int1 extracted, other blocks schematic |
 
 ![Model output spectrum at the worst corner](datasheet/spectrum.png)
@@ -180,8 +182,10 @@ exactly its input at these levels. The window's own error, up to 0.07 % FS and 0
 the range, sets the floor of the fit, which is -94.4 dBc for the third harmonic and -88.9 dBc for the
 second at -6 dBFS. The cubic's c3 is 2.5 and c2 2.0 standard errors from zero, so the -86.4 dBc of
 HD3 is a measured figure and the -82.6 dBc of HD2 lies at the edge of what the window resolves. The
-model's harmonic in the characteristics table came from a flat OTA gain, and the model now takes
-each OTA's loaded gain against output swing from its loop block run.
+model's harmonic of run G came from a flat OTA gain. The model now takes each OTA's loaded gain
+against output swing from its loop block run (run R), and its DC transfer at the same nine levels
+gives a cubic under the window's floor at tt, so OTA gain alone does not account for the
+transistors' cubic, if that cubic is real (runs/model_gain_swing.md).
 
 ![Wake-up at tt](datasheet/wake.png)
 
