@@ -70,7 +70,7 @@ Every figure below is taken at three corners.
 
 ## Characteristics
 
-Every figure below is from run G: `bash .ci/run` in a fresh clone with an empty HOME at commit
+Every figure below is from run G, unless its run column names another: `bash .ci/run` in a fresh clone with an empty HOME at commit
 d002c8f, which ran `signoff run signoff/baudwake.toml` to SIGNOFF PASS. Every bench that includes
 int1 runs on its extracted layout (capacitance only), every other block on its schematic, with the
 synthesized sequencer. The model rows come from the real-number model, sized by block runs at the

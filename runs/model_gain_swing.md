@@ -43,3 +43,15 @@ errors. The gain tables move the model's densities at ±0.7 V by about 1e-4, so 
 swing cannot account for a cubic as large as the transistors' at tt, if that cubic is real. Its
 source is not identified. A longer window (1024 clocks, about 12 dB less error) at the same levels
 would tell.
+
+## Agreement with the noise off
+
+The agreement row now runs the model with its noise sources off, since the transistors make no noise
+in a transient. The whole mod bench was not rerun. The tt parameters of run R, with and without noise,
+were run at -0.4, 0 and +0.4 V with en at 1 us and the same window, against the transistor densities
+of run M of the datasheet (-0.49697, +0.00036, +0.49746).
+
+| model | -0.4 V | 0 V | +0.4 V | worst difference |
+|---|---|---|---|---|
+| noise off | -0.49806 | 0.00000 | +0.49818 | 0.109 % FS |
+| noise on, seed 1 | -0.49818 | 0.00000 | +0.49818 | 0.121 % FS |
