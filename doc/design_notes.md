@@ -256,3 +256,20 @@ seq_tb`, both through the scripts that the benches name.
   The test runs on the RTL. With the old counter the synthesized netlist gave the same two
   unknown outputs, and it has not been run with the new one, whose gates can only propagate an
   unknown count through the comparison.
+
+## Model checks and simulation cost
+
+- **Noise corner pinned at the grid floor at ff_hot.** Fitted from 10 Hz, int1's first-order noise
+  term at ff_hot sat at the fit's lowest corner (0.1 Hz) with an 822 uV/rtHz plateau, since the
+  leaker's corner of a few hertz lay below the fitted range. The fit now starts at 1 Hz and places
+  it at 2.82 Hz with 28.8 uV/rtHz (runs/model_gain_swing.md, run R).
+- **One q sample a clock.** The check of dout against the DAC drive q read q once a clock, so a
+  second q edge late in a clock would have passed. The check now counts q's edges in the clock that
+  carries each bit and reads q at the registering edge and at the clock's end. The nine records of
+  the linearity run pass it.
+- **ngspice's rusage is wall time here.** `rusage time` and `rusage totalcputime` both followed the
+  wall clock when an ngspice run shared its core with a busy process (14.8 s against 5.0 s of user
+  CPU from time(1)). User CPU is now read from the kernel's count for each ngspice process.
+- **Block-run slots held by finished runs.** The model's block runs waited for the first run they
+  had started before starting another, so finished runs held their slots. A slot is now freed when
+  any run ends.
