@@ -151,6 +151,7 @@ echo "t_q_300mv_ns = $&t_q_300mv_ns"
 echo "q_spread_ps = $&q_spread_ps"
 echo "icmp_ua = $&icmp_ua"
 echo "errors = $&errors"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

@@ -17,5 +17,6 @@ save v(en) v(ready) v(dout) v(vcm) v(xdut.q)
 * en rises at 1 us; ready is due 92 clocks later, then 512 bits are judged
 tran 10n 122u
 wrdata wake.txt v(en) v(ready) v(dout) v(vcm) v(xdut.q)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end
