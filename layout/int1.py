@@ -413,7 +413,8 @@ def plan():
     c1.append(["dummy"] * 6)
 
     p_dac = [(["dummy:dac.XPHP.a", "dac.XPHP.a", "dac.XPHN.a", "dac.XPHN.b", "dac.XPHP.b", "dummy:dac.XPHP.a"]
-              + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"], "vdd"),
+              + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"]
+              + ["XMCP.a", "XMCN.a", "XMCN.b", "XMCP.b", "XMCP.c", "XMCN.c", "XMCN.d", "XMCP.d"], "vdd"),
              (dac(["XBY", "XBD", "XLK"]), "iref")]
     n_switch = dac(["XSWP", "XSWN", "XTR", "XI1N", "XI2N", "XDN1"]) + ["XMRN", "XMSPN", "XMSNN"]
     r_dac = ["dummy:dac.XRD1A"]
@@ -491,7 +492,7 @@ def build(out):
     devices = flatten(subckts, "int1")
     for name, parts in (("ota.XM1", 2), ("ota.XM2", 2), ("ota.XM3", 2), ("ota.XM4", 2),
                         ("ota.XM5", 4), ("ota.XM6", 4), ("ota.XM7", 4), ("ota.XM8", 4),
-                        ("ota.XMPS", 4), ("dac.XPHP", 2), ("dac.XPHN", 2)):
+                        ("ota.XMPS", 4), ("dac.XPHP", 2), ("dac.XPHN", 2), ("XMCP", 4), ("XMCN", 4)):
         split(devices, name, parts)
 
     channels = plan()
