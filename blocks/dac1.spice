@@ -22,13 +22,48 @@ XRD2G nd2f fd2 vss sky130_fd_pr__res_high_po_0p69 L=52
 XFD2 fd2 pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GATE FILTER
-* The bypass holds ng on iref until the timer runs out. After that only the leaker feeds ng, which puts the filter corner far below the band.
-* Every junction on ng sits in an n-well tied to iref, because a junction to a rail would pull ng off through the leaker (gmin does so in .op).
+* The bypass holds ng on iref until the timer runs out. After that ng is held by the chain XGH1 to
+* XGH4, whose gates sit one replica Vsg below iref. The sixteen replicas XGR carry Ib from XGS at the
+* chain's source and bulk voltage, and every unit is the same device, so the chain, in weak
+* inversion with both ends near iref, conducts Ib / (64 UT): a conductance set by a bias current
+* and not by a leakage. It carries no DC current, so noise on vr only modulates the conductance.
+* At ff_hot the zero-bias junctions on ng conduct about as much again. They lead to iref as well,
+* so they move no DC level.
+* The reference's 1/f noise reaches about 130 uV in band unfiltered, and the path's own noise
+* grows with its conductance, so the corner sits near 3 Hz.
+* Every junction on ng sits in an n-well tied to iref, because a junction to a rail would pull ng off
+* through the high-ohmic path.
 XBY ng filter_on iref iref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBD ng filter_off ng iref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy takes back the bypass charge
-XLK ng iref iref iref sky130_fd_pr__pfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, keeps ng defined at DC
-* XCF is smaller than the gate of the six units on ng (5.2 pF of cgg at tt). Their source degeneration bootstraps most of it, so ng holds about 4.1 pF in all.
-XCF ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ about 2.1 pF
+XGH1 ng vr gh1 iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGH2 gh1 vr gh2 iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGH3 gh2 vr gh3 iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGH4 gh3 vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR1 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a narrow or short unit would not scale, so the replica is sixteen copies
+XGR2 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR3 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR4 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR5 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR6 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR7 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR8 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR9 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR10 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR11 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR12 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR13 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR14 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR15 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGR16 vr vr iref iref sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP gb pdg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the half-source bias, as XTP
+XGN gb gb vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XGS vr gb vss vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Ib about 0.28 nA; at L=20 this width gave a false operating point at ss_cold
+* The hold path's own current noise lands on ng above its corner, so ng carries four units of
+* about 2.1 pF on top of the bootstrapped gate of the six units on ng (about 2 pF).
+XCF1 ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCF2 ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCF3 ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCF4 ng vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * STEERED SOURCE
 XNS1 tail ng ns1 vss sky130_fd_pr__nfet_01v8 L=20 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -99,18 +134,28 @@ XRGB pgm pg vss sky130_fd_pr__res_high_po_0p69 L=52
 * One resistor segment (0.1 V) per PMOS, because pdg must stay high enough for the NMOS units under it at 1.62 V and -40 C.
 XPHP outp pg psp vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 480 um2 for matching, low overdrive for headroom at 1.62 V
 XPHN outn pg psn vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XRHP vdd psp vss sky130_fd_pr__res_high_po_0p69 L=52
-XRHN vdd psn vss sky130_fd_pr__res_high_po_0p69 L=52
+* Each degeneration resistor is two series halves, drawn interleaved between dummies.
+XRHP1 vdd rhp vss sky130_fd_pr__res_high_po_0p69 L=26
+XRHP2 rhp psp vss sky130_fd_pr__res_high_po_0p69 L=26
+XRHN1 vdd rhn vss sky130_fd_pr__res_high_po_0p69 L=26
+XRHN2 rhn psn vss sky130_fd_pr__res_high_po_0p69 L=26
 
 * START-UP TIMER
-* ramp charges from a copy of the half-source bias, so the count starts only when the reference current arrives, after pd falls or during a supply ramp.
-XTP ramp pdg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bypass about 8 us after pd falls at tt
+* ramp charges from a copy of the half-source bias, so the count starts only when the reference current arrives, after pd falls, during a supply ramp or after a loss of the reference.
+XTP ramp pdg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bypass about 13 us after pd falls at tt
 XTR ramp pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT ramp vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ about 1 pF
+XTL ramp lost vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT ramp vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ about 1.5 pF, so the bypass opens after iref has settled at ss_cold
 XI1P filter_off ramp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since ramp crosses slowly
 XI1N filter_off ramp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2P filter_on filter_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI2N filter_on filter_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFERENCE LOSS
+* lost rises whenever iref falls below about one threshold, as after a supply dip with en high, and
+* restarts the timer, so the bypass closes again and reopens only after the reference is back.
+XLS lost iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP lost vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, a fraction of a uA
 
 * POWER-DOWN
 XDN1 iref pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -46,8 +46,8 @@ XRSN5 sn4 sn5 vss sky130_fd_pr__res_high_po_0p35 L=45
 XRSN6 sn5 sn6 vss sky130_fd_pr__res_high_po_0p35 L=45
 XRSN7 sn6 sn7 vss sky130_fd_pr__res_high_po_0p35 L=45
 XRSN8 sn7 cms vss sky130_fd_pr__res_high_po_0p35 L=45
-XCSP outp cms sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, so the drawn wiring on cms no longer sets the CM margin
-XCSN outn cms sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCSP cms outp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF; bottom plate on the output, so its parasitic stays off cms
+XCSN cms outn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * COMMON-MODE AMPLIFIER
 * The CMFB trims the tail rather than the loads, so the large loads sit on a quiet bias

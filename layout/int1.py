@@ -415,15 +415,18 @@ def plan():
     p_dac = [(["dummy:dac.XPHP.a", "dac.XPHP.a", "dac.XPHN.a", "dac.XPHN.b", "dac.XPHP.b", "dummy:dac.XPHP.a"]
               + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"]
               + ["XMCP.a", "XMCN.a", "XMCN.b", "XMCP.b", "XMCP.c", "XMCN.c", "XMCN.d", "XMCP.d"], "vdd"),
-             (dac(["XBY", "XBD", "XLK"]), "iref")]
-    n_switch = dac(["XSWP", "XSWN", "XTR", "XI1N", "XI2N", "XDN1"]) + ["XMRN", "XMSPN", "XMSNN"]
+             (dac(["XBY", "XBD", "XGH1", "XGH2", "XGH3", "XGH4"] + [f"XGR{i}" for i in range(1, 17)]), "iref"),
+             (dac(["XGP", "XLP"]), "vdd")]
+    n_switch = (dac(["XSWP", "XSWN", "XTR", "XTL", "XLS", "XI1N", "XI2N", "XDN1", "XGS", "XGN"])
+                + ["XMRN", "XMSPN", "XMSNN"])
     r_dac = ["dummy:dac.XRD1A"]
     for unit in dac_units():
         r_dac += [f"dac.XR{unit[-2]}{unit[-1]}{s}" for s in "ABCDEFG"]
-    r_dac += ["dummy:dac.XRD1A"] + dac(["XRPD", "XRGA", "XRGB", "XRHP", "XRHN"])
+    r_dac += ["dummy:dac.XRD1A"] + dac(["XRPD", "XRGA", "XRGB"])
+    r_dac += ["dummy:dac.XRHP1"] + dac(["XRHP1", "XRHN1", "XRHN2", "XRHP2"]) + ["dummy:dac.XRHP1"]
     n_unit = (["dummy:dac.XND1"] + dac_units() + ["dummy:dac.XND1"]
               + dac(["XFS1", "XFB1", "XFD1", "XFS2", "XFS3", "XFD2", "XFB2", "XFS4"]))
-    c_dac = [dac(["XCF", "XCT"])]
+    c_dac = [dac(["XCF1", "XCF2", "XCF3", "XCF4", "XCT"])]
 
     return [
         ([("res", r_sense, None), ("mos", [(p_small, "vdd")], True), ("mos", [(p_load, "vdd")], True),
