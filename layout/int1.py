@@ -22,9 +22,12 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 STRAP = 0.3
 SPINE_ORDER = ["gp", "vss", "gn", "sump", "vdd", "sumn", "outp", "pd", "outn", "dac.tail", "vcm", "ib"]
-# DAC1's filtered gate is held by a teraohm leaker only, so a step coupled in after the bypass
-# opens stays and moves the DAC current. Its tracks and spine keep two empty places each side.
+# DAC1's filtered gate is held through gigaohms, so a step coupled in after the bypass opens
+# stays for tens of milliseconds and moves the DAC current. Its tracks and spine keep four empty
+# places each side.
 QUIET = {"dac.ng": 4}
+# ng also gets a vss shield: met1 guards beside its tracks and met3 over all of its wiring.
+SHIELDED = ["dac.ng"]
 
 
 # NETLIST
@@ -490,6 +493,32 @@ def places(nets):
     return result
 
 
+def shield(cv, spine_x, spine_ys, straps, tracks):
+    """vss metal beside and over the quiet nets: met1 guards in the empty track places on either
+    side, met3 over their tracks, spines and straps, tied to the vss spine by via2."""
+    vss_x = spine_x["vss"]
+    vss_low, vss_high = min(spine_ys["vss"]) - 0.2, max(spine_ys["vss"]) + 0.2
+    half = 0.45
+    for x1, x2, ty, bottom, top in tracks:
+        for gy in (ty - 2 * TRACK_PITCH, ty + 2 * TRACK_PITCH):
+            if bottom <= gy <= top:
+                cv.box("met1", vss_x - 0.3, gy - 0.15, x2 + 0.3, gy + 0.15)
+                cv.via1(vss_x, gy)
+                cv.box("met2", vss_x - STRAP / 2, min(gy - 0.2, vss_high), vss_x + STRAP / 2, max(gy + 0.2, vss_low))
+        cv.box("met3", min(x1, vss_x) - half, ty - half, x2 + half, ty + half)
+        cv.square("via2", vss_x, ty, 0.2)
+        cv.box("met2", vss_x - STRAP / 2, min(ty - 0.2, vss_high), vss_x + STRAP / 2, max(ty + 0.2, vss_low))
+    for net in SHIELDED:
+        if net in spine_ys:
+            x = spine_x[net]
+            cv.box("met3", x - half, min(spine_ys[net]) - half, x + half, max(spine_ys[net]) + half)
+    # a strap's shield stops 1 um short of its pin, clear of a capacitor's met3 island
+    for px, py, ty in straps:
+        end = py + 1.0 if py < ty else py - 1.0
+        if abs(end - ty) > half:
+            cv.box("met3", px - half, min(end, ty), px + half, max(end, ty))
+
+
 def build(out):
     subckts = read_subckts(["blocks/int1.spice", "blocks/ota1.spice", "blocks/dac1.spice"])
     devices = flatten(subckts, "int1")
@@ -531,6 +560,7 @@ def build(out):
     spine_x = dict(zip(spine_nets, (-GRID - i * SPINE_PITCH for i in places(spine_nets))))
     spine_ys = {}
     first_track = {}
+    shield_straps, shield_tracks = [], []
     y = 0.0
     for index, (upper, lower) in enumerate(channels):
         cell, pins = draw_row(layout, f"int1_row{index}a", upper, devices, local)
@@ -572,6 +602,8 @@ def build(out):
         # straps and tracks
         for px, py, net in placed_pins:
             ty = track_y[net]
+            if net in SHIELDED:
+                shield_straps.append((px, py, ty))
             cv.box("met2", px - STRAP / 2, min(py, ty) - 0.2, px + STRAP / 2, max(py, ty) + 0.2)
             cv.via1(px, ty)
         for net, ty in track_y.items():
@@ -580,6 +612,8 @@ def build(out):
                 continue
             x1 = spine_x[net] if net in spine_x else min(xs)
             cv.box("met1", x1 - 0.3, ty - 0.15, max(xs) + 0.3, ty + 0.15)
+            if net in SHIELDED:
+                shield_tracks.append((x1, max(xs), ty, tracks_bottom, tracks_top))
             if net in spine_x:
                 cv.via1(x1, ty)
                 spine_ys.setdefault(net, []).append(ty)
@@ -589,6 +623,7 @@ def build(out):
     for net, ys in spine_ys.items():
         x = spine_x[net]
         cv.box("met2", x - STRAP / 2, min(ys) - 0.2, x + STRAP / 2, max(ys) + 0.2)
+    shield(cv, spine_x, spine_ys, shield_straps, shield_tracks)
     for net in PORTS:
         x, ty = first_track[net]
         cv.label(net, x + 0.8, ty)
