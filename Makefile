@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet signoff clean
+.PHONY: all build check layout plot mod noise dac1_hold crossings model_ideal flow datasheet signoff clean
 
 all: build
 
@@ -37,6 +37,26 @@ noise: build
 	mkdir -p runs
 	{ echo "# Written by make noise: signoff sim $(CONFIG) noise_int1 --corner tt, $$(date -u +%F)"; \
 	  signoff sim $(CONFIG) noise_int1 --corner tt; } | tee runs/noise_int1_tt.txt
+
+# DAC1's held gate over 600 ms with a loss of the reference at 300 ms, and its filter corner
+# (runs/dac1_hold.md). Every figure line comes from one signoff sim run on one core.
+HOLD_CORNERS := ss_cold ff_hot tt
+dac1_hold: build
+	mkdir -p runs
+	@commit=$$(git rev-parse --short HEAD); \
+	if ! git diff --quiet HEAD -- blocks benches; then commit="working tree on top of $$commit"; fi; \
+	{ echo "# DAC1 held gate"; echo; \
+	  echo "Written by make dac1_hold on $$(date -u +%F) at $$commit. Each line below is the output of"; \
+	  echo "\`signoff sim -j 1 $(CONFIG) dac1_hold --corner X\` or \`... dac1_tau --corner X\`."; echo; \
+	  echo '```'; \
+	  for corner in $(HOLD_CORNERS); do for bench in dac1_hold dac1_tau; do \
+	    out=$$(signoff sim -j 1 $(CONFIG) $$bench --corner $$corner) && echo "$$out" | grep "^$$bench $$corner: " \
+	      || echo "$$bench $$corner: FAILED"; \
+	  done; done; echo '```'; } > runs/dac1_hold.tmp
+	@if grep -q FAILED runs/dac1_hold.tmp; then cat runs/dac1_hold.tmp; rm runs/dac1_hold.tmp; \
+	  echo "make dac1_hold: a run failed" >&2; exit 1; fi
+	mv runs/dac1_hold.tmp runs/dac1_hold.md
+	cat runs/dac1_hold.md
 
 # The model with ideal parameters against the difference-equation loop (runs/model_ideal.md)
 model_ideal:
