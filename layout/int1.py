@@ -418,8 +418,9 @@ def plan():
     p_dac = [(["dummy:dac.XPHP.a", "dac.XPHP.a", "dac.XPHN.a", "dac.XPHN.b", "dac.XPHP.b", "dummy:dac.XPHP.a"]
               + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"]
               + ["XMCP.a", "XMCN.a", "XMCN.b", "XMCP.b", "XMCP.c", "XMCN.c", "XMCN.d", "XMCP.d"], "vdd"),
-             (dac(["XBY", "XBD", "XGH1", "XGH2", "XGH3", "XGH4"] + [f"XGR{i}" for i in range(1, 17)]), "iref"),
              (dac(["XGP", "XLP"]), "vdd")]
+    # ng's bypass and hold chain sit under its capacitors, so its tracks stay in one short channel
+    p_hold = [(dac(["XBY", "XBD", "XGH1", "XGH2", "XGH3", "XGH4"] + [f"XGR{i}" for i in range(1, 17)]), "iref")]
     n_switch = (dac(["XSWP", "XSWN", "XTR", "XTL", "XLS", "XI1N", "XI2N", "XDN1", "XGS", "XGN"])
                 + ["XMRN", "XMSPN", "XMSNN"])
     r_dac = ["dummy:dac.XRD1A"]
@@ -439,7 +440,7 @@ def plan():
         ([("res", r1, None)], [("cap", c1, "vss")]),
         ([("mos", p_dac, True)], [("mos", [(n_switch, "vss")], False)]),
         ([("res", r_dac, None)], [("mos", [(n_unit, "vss")], False)]),
-        ([("cap", c_dac, "vss")], None),
+        ([("cap", c_dac, "vss")], [("mos", p_hold, True)]),
     ]
 
 
