@@ -256,3 +256,60 @@ seq_tb`, both through the scripts that the benches name.
   The test runs on the RTL. With the old counter the synthesized netlist gave the same two
   unknown outputs, and it has not been run with the new one, whose gates can only propagate an
   unknown count through the comparison.
+
+## Robustness of the first integrator
+
+The runs named here are `signoff sim -j 1 signoff/baudwake.toml BENCH --corner X` on the extracted
+int1, except where a note says that the circuit was run by `ngspice -b` from a scratch copy of a
+bench deck (the dac_noise and dac1_tau circuits with one device changed).
+
+- **Input current in power-down.** With vcm and the summing nodes at vss, an in-amp that held
+  the inputs at vcm +-0.4 V pushed about 8.6 uA through R1 at ff_hot (the design review, finding
+  R13). R1 is now cut at its summing-node end by an LVT PMOS, W=40, with its gate on pd and its
+  well on vdd, which stays off for every input down to -0.4 V. Its on-resistance (0.36 kOhm at tt,
+  1.5 kOhm at ss_cold, 0.25 kOhm at ff_hot, from a scratch .op) is taken out of R1's segments at
+  tt. pd at ff_hot now reads 4.164 uA, of which 0.13 nA through the inputs, at all three inputs.
+  The switch's junctions on the summing node cost 1 to 2.5 MHz of crossover (int1_ac).
+- **A leakage-free hold for DAC1's gate.** The leaker at Vgs = 0 is replaced by a chain of four
+  PMOS units in series from iref to ng whose gates sit one replica Vsg below iref. Sixteen parallel
+  replicas of the same unit carry about 0.28 nA from a copy of the half-source bias, so the chain
+  conducts Ib / (64 UT) with both ends at iref and no DC current. Three earlier cuts failed:
+  - An LVT replica at ff_hot carried more at Vgs = 0 than the bias current, so vr sat 3 mV under
+    iref and the corner rose to 390 Hz (scratch dac1_tau circuit). The units are standard PMOS.
+  - A replica of W/L 21/1 against two hold devices of 0.42/20 in series put the corner at 52 Hz
+    at tt and 170 Hz at ss_cold, since narrow and long devices have other thresholds. The replica and the
+    chain are now the same unit, W=0.42 L=2, so only their count sets the ratio.
+  - A chain of sixteen units read 37 Hz at ff_hot, because the zero-bias junction of each inner
+    node to the iref well (about 30 pS at 125 C) shunts the chain. Four in series with sixteen
+    replicas hold the corner at 6 to 7 Hz at tt and ss_cold on the old 4 pF.
+  The sink XGS at W=0.42 L=20 gave a false operating point at ss_cold (0.77 uA with vr at 40 mV),
+  so it is L=16.
+- **The hold path's own noise.** At 6 Hz on 4 pF, the chain's current noise raised DAC1's in-band
+  noise (100 Hz to 20 kHz, dac_noise circuit with the band changed) from 15.5 to 17.2 uV rms at tt.
+  ng now carries four MIM units (8.4 pF) in place of one, which puts the corner at 2.55 Hz at tt,
+  2.72 Hz at ss_cold and 7.9 Hz at ff_hot (dac1_tau). DAC1 then reads 14.7, 13.0 and 17.1 uV rms
+  against 15.5, 13.6 and 18.4 uV with the leaker, and the extracted int1 reads 18.18, 16.63 and
+  19.83 uV rms from 100 Hz (noise_int1 with the band changed) against 17.96, 16.97 and 20.15 uV in
+  run G. At ff_hot the zero-bias junctions on ng carry about as much as the chain. They lead to
+  the iref well and so move no DC level (5.7 uV between ng and iref in dac1_tau).
+- **Release step from an unsettled reference.** The bypass opened 12 us after pd at ss_cold while
+  iref was still rising, so ng was left 2.4 mV low and DAC1's current stepped by -0.46 %, decaying
+  with the 58 ms time constant (dac1_hold at ss_cold). iref settles about 13 us after pd there. The
+  timer capacitor went from 1 to 1.5 pF, which opens the bypass at 13.1, 15.2 and 11.2 us after pd
+  at tt, ss_cold and ff_hot, and the step is now -0.042, -0.059 and -0.048 % (runs/dac1_hold.md).
+  With the default tolerances the same run read +0.80 %, so the hold deck sets reltol to 1e-5.
+- **Bypass timer on a loss of the reference.** The timer was cleared only by pd. A detector now
+  pulls lost high through a weak PMOS whenever iref falls below about one NMOS threshold and
+  discharges the timer. With the bias block alone powered down for 20 us at 300 ms, the bypass
+  closes within 0.3 us and reopens 10 to 12.5 us after the bias returns, and the current ends
+  within 0.0002 % of its value before the loss (dac1_hold). The detector draws 0.3 to 0.8 uA while
+  DAC1 runs and nothing in power-down. A real supply dip with en high has not been run.
+- **Shield on ng.** ng's tracks get vss guards in met1 two places to each side, and met3 tied to the
+  vss spine covers its tracks, spine and straps up to 1 um from each pin. The bypass and the hold
+  chain sit in a row of their own under ng's capacitors, so ng's wiring stays in one channel.
+- **Sense capacitors and degeneration resistors.** OTA1's sense capacitors now have their bottom
+  plates on the outputs, and pm_cm_deg went from 61.4 to 62.2 deg at tt. XRHP and XRHN are each two
+  series halves drawn P N N P between dummies. The offset row reads 6.38 mV at ss_cold (sigma 1.97
+  mV at -40 C, 1.69 mV at 125 C) against 5.83 mV before. The kit's mismatch model gives two halves
+  of one resistor the same spread as the whole, so the split cannot show in this bench, and the
+  new devices change the draw of every sample.
