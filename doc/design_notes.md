@@ -309,7 +309,9 @@ bench deck (the dac_noise and dac1_tau circuits with one device changed).
   chain sit in a row of their own under ng's capacitors, so ng's wiring stays in one channel.
 - **Sense capacitors and degeneration resistors.** OTA1's sense capacitors now have their bottom
   plates on the outputs, and pm_cm_deg went from 61.4 to 62.2 deg at tt. XRHP and XRHN are each two
-  series halves drawn P N N P between dummies. The offset row reads 6.38 mV at ss_cold (sigma 1.97
-  mV at -40 C, 1.69 mV at 125 C) against 5.83 mV before. The kit's mismatch model gives two halves
-  of one resistor the same spread as the whole, so the split cannot show in this bench, and the
-  new devices change the draw of every sample.
+  series halves drawn P N N P between dummies. The offset row reads 5.20 mV at ss_cold (sigma
+  1.56 mV at -40 C and 1.34 mV at 125 C) against 5.83 mV before. The same circuit read 6.38 mV
+  (sigma 1.97 mV) on the layout one commit earlier, where only the hold chain's place differed,
+  because the extracted netlist's device order sets each sample's draw. The kit's mismatch model
+  gives two halves of one resistor the same spread as the whole, so the split cannot show in this
+  bench, and its systematic part is not in a capacitance-only extraction.
