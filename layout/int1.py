@@ -22,9 +22,12 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 STRAP = 0.3
 SPINE_ORDER = ["gp", "vss", "gn", "sump", "vdd", "sumn", "outp", "pd", "outn", "dac.tail", "vcm", "ib"]
-# DAC1's filtered gate is held by a teraohm leaker only, so a step coupled in after the bypass
-# opens stays and moves the DAC current. Its tracks and spine keep two empty places each side.
+# DAC1's filtered gate is held through gigaohms, so a step coupled in after the bypass opens
+# stays for tens of milliseconds and moves the DAC current. Its tracks and spine keep four empty
+# places each side.
 QUIET = {"dac.ng": 4}
+# ng also gets a vss shield: met1 guards beside its tracks and met3 over all of its wiring.
+SHIELDED = ["dac.ng"]
 
 
 # NETLIST
@@ -413,16 +416,21 @@ def plan():
     c1.append(["dummy"] * 6)
 
     p_dac = [(["dummy:dac.XPHP.a", "dac.XPHP.a", "dac.XPHN.a", "dac.XPHN.b", "dac.XPHP.b", "dummy:dac.XPHP.a"]
-              + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"], "vdd"),
-             (dac(["XBY", "XBD", "XLK"]), "iref")]
-    n_switch = dac(["XSWP", "XSWN", "XTR", "XI1N", "XI2N", "XDN1"]) + ["XMRN", "XMSPN", "XMSNN"]
+              + dac(["XPD", "XTP", "XI1P", "XI2P", "XDP1", "XDP2"]) + ["XMRP", "XMSPP", "XMSNP"]
+              + ["XMCP.a", "XMCN.a", "XMCN.b", "XMCP.b", "XMCP.c", "XMCN.c", "XMCN.d", "XMCP.d"], "vdd"),
+             (dac(["XGP", "XLP"]), "vdd")]
+    # ng's bypass and hold chain sit under its capacitors, so its tracks stay in one short channel
+    p_hold = [(dac(["XBY", "XBD", "XGH1", "XGH2", "XGH3", "XGH4"] + [f"XGR{i}" for i in range(1, 17)]), "iref")]
+    n_switch = (dac(["XSWP", "XSWN", "XTR", "XTL", "XLS", "XI1N", "XI2N", "XDN1", "XGS", "XGN"])
+                + ["XMRN", "XMSPN", "XMSNN"])
     r_dac = ["dummy:dac.XRD1A"]
     for unit in dac_units():
         r_dac += [f"dac.XR{unit[-2]}{unit[-1]}{s}" for s in "ABCDEFG"]
-    r_dac += ["dummy:dac.XRD1A"] + dac(["XRPD", "XRGA", "XRGB", "XRHP", "XRHN"])
+    r_dac += ["dummy:dac.XRD1A"] + dac(["XRPD", "XRGA", "XRGB"])
+    r_dac += ["dummy:dac.XRHP1"] + dac(["XRHP1", "XRHN1", "XRHN2", "XRHP2"]) + ["dummy:dac.XRHP1"]
     n_unit = (["dummy:dac.XND1"] + dac_units() + ["dummy:dac.XND1"]
               + dac(["XFS1", "XFB1", "XFD1", "XFS2", "XFS3", "XFD2", "XFB2", "XFS4"]))
-    c_dac = [dac(["XCF", "XCT"])]
+    c_dac = [dac(["XCF1", "XCF2", "XCF3", "XCF4", "XCT"])]
 
     return [
         ([("res", r_sense, None), ("mos", [(p_small, "vdd")], True), ("mos", [(p_load, "vdd")], True),
@@ -432,7 +440,7 @@ def plan():
         ([("res", r1, None)], [("cap", c1, "vss")]),
         ([("mos", p_dac, True)], [("mos", [(n_switch, "vss")], False)]),
         ([("res", r_dac, None)], [("mos", [(n_unit, "vss")], False)]),
-        ([("cap", c_dac, "vss")], None),
+        ([("cap", c_dac, "vss")], [("mos", p_hold, True)]),
     ]
 
 
@@ -486,12 +494,38 @@ def places(nets):
     return result
 
 
+def shield(cv, spine_x, spine_ys, straps, tracks):
+    """vss metal beside and over the quiet nets: met1 guards in the empty track places on either
+    side, met3 over their tracks, spines and straps, tied to the vss spine by via2."""
+    vss_x = spine_x["vss"]
+    vss_low, vss_high = min(spine_ys["vss"]) - 0.2, max(spine_ys["vss"]) + 0.2
+    half = 0.45
+    for x1, x2, ty, bottom, top in tracks:
+        for gy in (ty - 2 * TRACK_PITCH, ty + 2 * TRACK_PITCH):
+            if bottom <= gy <= top:
+                cv.box("met1", vss_x - 0.3, gy - 0.15, x2 + 0.3, gy + 0.15)
+                cv.via1(vss_x, gy)
+                cv.box("met2", vss_x - STRAP / 2, min(gy - 0.2, vss_high), vss_x + STRAP / 2, max(gy + 0.2, vss_low))
+        cv.box("met3", min(x1, vss_x) - half, ty - half, x2 + half, ty + half)
+        cv.square("via2", vss_x, ty, 0.2)
+        cv.box("met2", vss_x - STRAP / 2, min(ty - 0.2, vss_high), vss_x + STRAP / 2, max(ty + 0.2, vss_low))
+    for net in SHIELDED:
+        if net in spine_ys:
+            x = spine_x[net]
+            cv.box("met3", x - half, min(spine_ys[net]) - half, x + half, max(spine_ys[net]) + half)
+    # a strap's shield stops 1 um short of its pin, clear of a capacitor's met3 island
+    for px, py, ty in straps:
+        end = py + 1.0 if py < ty else py - 1.0
+        if abs(end - ty) > half:
+            cv.box("met3", px - half, min(end, ty), px + half, max(end, ty))
+
+
 def build(out):
     subckts = read_subckts(["blocks/int1.spice", "blocks/ota1.spice", "blocks/dac1.spice"])
     devices = flatten(subckts, "int1")
     for name, parts in (("ota.XM1", 2), ("ota.XM2", 2), ("ota.XM3", 2), ("ota.XM4", 2),
                         ("ota.XM5", 4), ("ota.XM6", 4), ("ota.XM7", 4), ("ota.XM8", 4),
-                        ("ota.XMPS", 4), ("dac.XPHP", 2), ("dac.XPHN", 2)):
+                        ("ota.XMPS", 4), ("dac.XPHP", 2), ("dac.XPHN", 2), ("XMCP", 4), ("XMCN", 4)):
         split(devices, name, parts)
 
     channels = plan()
@@ -527,6 +561,7 @@ def build(out):
     spine_x = dict(zip(spine_nets, (-GRID - i * SPINE_PITCH for i in places(spine_nets))))
     spine_ys = {}
     first_track = {}
+    shield_straps, shield_tracks = [], []
     y = 0.0
     for index, (upper, lower) in enumerate(channels):
         cell, pins = draw_row(layout, f"int1_row{index}a", upper, devices, local)
@@ -568,6 +603,8 @@ def build(out):
         # straps and tracks
         for px, py, net in placed_pins:
             ty = track_y[net]
+            if net in SHIELDED:
+                shield_straps.append((px, py, ty))
             cv.box("met2", px - STRAP / 2, min(py, ty) - 0.2, px + STRAP / 2, max(py, ty) + 0.2)
             cv.via1(px, ty)
         for net, ty in track_y.items():
@@ -576,6 +613,8 @@ def build(out):
                 continue
             x1 = spine_x[net] if net in spine_x else min(xs)
             cv.box("met1", x1 - 0.3, ty - 0.15, max(xs) + 0.3, ty + 0.15)
+            if net in SHIELDED:
+                shield_tracks.append((x1, max(xs), ty, tracks_bottom, tracks_top))
             if net in spine_x:
                 cv.via1(x1, ty)
                 spine_ys.setdefault(net, []).append(ty)
@@ -585,6 +624,7 @@ def build(out):
     for net, ys in spine_ys.items():
         x = spine_x[net]
         cv.box("met2", x - STRAP / 2, min(ys) - 0.2, x + STRAP / 2, max(ys) + 0.2)
+    shield(cv, spine_x, spine_ys, shield_straps, shield_tracks)
     for net in PORTS:
         x, ty = first_track[net]
         cv.label(net, x + 0.8, ty)
