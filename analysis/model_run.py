@@ -378,6 +378,42 @@ echo "i1_run = $&i1_run"
 .endc
 .end
 """
+# DAC1's gate filter in small signal with the timer run out, so the bypass is open in the operating
+# point and ng is held by its DC path alone. A current at iref moves the reference and ng follows
+# through the filter, whose -3 dB point gives the time constant of the release step's decay.
+TAU_DECK = """baudwake model parameters: DAC1's gate-filter time constant
+""" + COMMON + """
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Vrst rst 0 {vdd}
+Vq q 0 {vdd}
+Vqb qb 0 0
+Cvcm vcm 0 10p
+Rinp vcm inp 200
+Rinn vcm inn 200
+Xbias vdd 0 pd pdb ib1 ib2 iref1 iref2 vcm bias_ok bias
+Xint1 vdd 0 pd pdb rst ib1 iref1 q qb vcm inp inn sum1p sum1n sum1p sum1n v1p v1n int1
+Xint2 vdd 0 pd pdb rst ib2 iref2 q qb vcm v1p v1n sum2p sum2n sum2p sum2n v2p v2n int2
+Iac 0 iref1 dc 0 ac 1n
+
+.control
+set num_threads=1
+op
+let open = v({filter_on}) gt {half}
+ac dec 40 0.01 100k
+let h = abs(v({ng})/v(iref1))
+let h3 = h[0]/sqrt(2)
+meas ac fc when h=h3 fall=1
+let dac1_tau = 1/(2*pi*fc)
+let dac1_bypass_open = op1.open
+echo "dac1_tau = $&dac1_tau"
+echo "dac1_bypass_open = $&dac1_bypass_open"
+.endc
+.end
+"""
+
+
 # The sequencer releases the integrators 61 clocks after en (the model's testbench prints the
 # first decision one clock later), and the run goes on 10 us past that.
 RELEASE_CLOCKS = 61
@@ -444,18 +480,23 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
-def filter_node(netlist):
-    """DAC1's bypass control inside int1: a flat net of the extracted layout, or the schematic's."""
+def dac1_node(netlist, name):
+    """A net of DAC1 inside int1: a flat net of the extracted layout, or the schematic's."""
     try:
         with open(netlist) as handle:
             text = handle.read()
     except OSError as error:
         raise ModelError(f"cannot read the netlist {netlist}: {error}") from error
-    if re.search(r"\bxdac_filter_on\b", text):
-        return "xint1.xdac_filter_on"
+    if re.search(rf"\bxdac_{name}\b", text):
+        return f"xint1.xdac_{name}"
     if re.search(r"^\s*\.subckt\s+dac1\b", text, re.MULTILINE | re.IGNORECASE):
-        return "xint1.xdac.filter_on"
-    raise ModelError(f"{netlist} has neither an extracted int1 with xdac_filter_on nor a dac1 subcircuit")
+        return f"xint1.xdac.{name}"
+    raise ModelError(f"{netlist} has neither an extracted int1 with xdac_{name} nor a dac1 subcircuit")
+
+
+def filter_node(netlist):
+    """DAC1's bypass control inside int1."""
+    return dac1_node(netlist, "filter_on")
 
 
 def decks(env):
@@ -474,6 +515,8 @@ def decks(env):
                                  run_start=f"{t_rst + WAKE_AFTER_RELEASE / 2:.6g}",
                                  stop=f"{t_rst + WAKE_AFTER_RELEASE:.6g}"),
         "cmp": CMP_DECK.format(**values, stop=f"{20e-9 + CMP_CLOCKS * CLOCK_PERIOD + 10e-9:.6g}"),
+        "tau": TAU_DECK.format(**values, filter_on=filter_node(env["SIGNOFF_NETLIST"]),
+                               ng=dac1_node(env["SIGNOFF_NETLIST"], "ng")),
     }
 
 
@@ -656,27 +699,6 @@ def gain_table(swings, gains_db):
     return table
 
 
-# DAC1's gate time constant by corner, from the hold run of DAC1 with its gate's DC path. Until a
-# corner has one, its step is held through every record, as leakage alone gives seconds or more.
-DAC1_TAU_S = {}
-DAC1_TAU_HELD = 1e3
-
-
-def dac1_time_constant():
-    """DAC1's gate time constant for this corner: $SIGNOFF_DAC1_TAU, else DAC1_TAU_S, else held."""
-    text = os.environ.get("SIGNOFF_DAC1_TAU")
-    if text:
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise ModelError(f"SIGNOFF_DAC1_TAU is not a number: {text!r}") from error
-    else:
-        value = DAC1_TAU_S.get(os.environ.get("SIGNOFF_CORNER", ""), DAC1_TAU_HELD)
-    if not value > 0:
-        raise ModelError(f"DAC1's gate time constant must be positive, got {value}")
-    return value
-
-
 def output_range(swings, gains_db, drop_db=6.0):
     """|Differential output| where the loaded gain first falls `drop_db` below its value at zero swing.
 
@@ -736,6 +758,9 @@ def parameters(folders):
         if abs(loop[name]) > 0.29:
             raise ModelError(f"loop run: {name} = {loop[name]:.3f} V, the DC servo ran out of range")
     wake = read_figures(os.path.join(folders["wake"], "run.log"), ["t_bias_ok", "t_release", "t_ota", "i1_run"])
+    tau = read_figures(os.path.join(folders["tau"], "run.log"), ["dac1_tau", "dac1_bypass_open"])
+    if tau["dac1_bypass_open"] != 1:
+        raise ModelError("tau run: DAC1's bypass is still closed in the operating point, so ng's filter was not read")
     params = {
         "r1": (loop["r1_q1"] + loop["r1_q0"]) / 2,
         "c1": loop["c1"],
@@ -757,7 +782,7 @@ def parameters(folders):
         "t_ota": max(wake["t_ota"], 0.0),
         "t_release": wake["t_release"],
         "dac1_step": wake["i1_run"] / loop["i1_q1"] - 1.0,
-        "dac1_tau": dac1_time_constant(),
+        "dac1_tau": tau["dac1_tau"],
     }
     for n in (1, 2):
         params[f"gain{n}_table"] = gain_table([loop[f"sweep{n}_swing_{k}"] for k in range(SWEEP_POINTS)],
@@ -775,7 +800,7 @@ def parameters(folders):
                          + fit["lorentz"] ** 2 / (1.0 + (table[:, 0] / fit["corner"]) ** 2))
         params[f"noise{n}_fit_band"] = band_rms(table[:, 0], fitted, low=100.0)
     for name in ("r1", "c1", "r2", "c2", "i1_q1", "i1_q0", "i2_q1", "i2_q0", "gain1", "gain2", "ugf1", "ugf2",
-                 "swing1", "swing2", "t_bias_ok", "t_release", "t_cmp"):
+                 "swing1", "swing2", "t_bias_ok", "t_release", "t_cmp", "dac1_tau"):
         if not params[name] > 0:
             raise ModelError(f"block runs gave {name} = {params[name]:.4g}, which must be positive")
     return params

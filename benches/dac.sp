@@ -75,5 +75,6 @@ echo "dac2_cm_na = $&dac2_cm_na"
 echo "dac1_settle_us = $&dac1_settle_us"
 echo "dac1_ipd_ua = $&dac1_ipd_ua"
 echo "dac2_ipd_ua = $&dac2_ipd_ua"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

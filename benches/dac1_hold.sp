@@ -90,5 +90,6 @@ echo "loss_close_us = $&loss_close_us"
 echo "loss_reopen_us = $&loss_reopen_us"
 echo "loss_step_pct = $&loss_step_pct"
 echo "loss_end_err_pct = $&loss_end_err_pct"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -45,5 +45,6 @@ echo "dac1_fc_hz = $&dac1_fc_hz"
 echo "dac1_tau_ms = $&dac1_tau_ms"
 echo "dac1_bypass_open = $&dac1_bypass_open"
 echo "dac1_ng_off_uv = $&dac1_ng_off_uv"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -43,5 +43,6 @@ let dac1_op_ua = op1.iop*1e6
 echo "dac1_noise_1k_nv = $&dac1_noise_1k_nv"
 echo "dac1_noise_uv = $&dac1_noise_uv"
 echo "dac1_op_ua = $&dac1_op_ua"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

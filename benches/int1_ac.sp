@@ -134,5 +134,6 @@ end
 let zeta = -ln(overshoot)/sqrt(pi^2 + ln(overshoot)^2)
 let pm_cm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
 print pm_cm_deg
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -77,5 +77,6 @@ let in_total_uv = 1e6*inoise_total
 let in_1k_nv = noise1.density_1k
 print in_total_uv in_1k_nv
 print all > noise_parts.txt
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -71,5 +71,6 @@ let vin_low = v(inp) - v(inn)
 let vos_mv = 1000*(op1.vin_high + vin_low)/2
 let fs_v = (op1.vin_high - vin_low)/2
 print vos_mv fs_v
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

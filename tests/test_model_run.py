@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from analysis.bitstream import CLOCK_PERIOD, RecordError, density
 from analysis.ideal_loop import window_density
-from analysis.model_run import (CMP_CLOCKS, DAC1_TAU_HELD, MODEL_NAMES, ModelError, band_rms, comparator, dac1_time_constant,
+from analysis.model_run import (CMP_CLOCKS, MODEL_NAMES, ModelError, band_rms, comparator, dac1_node,
                                 fit_noise, full_scale, gain_table, output_range, read_figures,
                                 run_model, write_parameters)
 from mod import agreement_pct
@@ -224,15 +224,19 @@ def test_release_step_decays_with_its_time_constant(tmp_path):
     assert gone == pytest.approx(plain, abs=5e-4)
 
 
-def test_dac1_time_constant_from_the_environment(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DAC1_TAU", "0.02")
-    assert dac1_time_constant() == pytest.approx(0.02)
-    monkeypatch.setenv("SIGNOFF_DAC1_TAU", "fast")
+def test_dac1_node_in_extracted_and_schematic_netlists(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt int1 vdd vss\nC0 xdac_ng vss 1f\nC1 xdac_ngx vss 1f\n.ends\n")
+    assert dac1_node(str(extracted), "ng") == "xint1.xdac_ng"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt dac1 vdd vss ng\n.ends\n")
+    assert dac1_node(str(schematic), "ng") == "xint1.xdac.ng"
+    neither = tmp_path / "neither.spice"
+    neither.write_text(".subckt int1 vdd vss\nC0 xdac_ngx vss 1f\n.ends\n")
     with pytest.raises(ModelError):
-        dac1_time_constant()
-    monkeypatch.delenv("SIGNOFF_DAC1_TAU")
-    monkeypatch.setenv("SIGNOFF_CORNER", "no_such_corner")
-    assert dac1_time_constant() == DAC1_TAU_HELD
+        dac1_node(str(neither), "ng")
+    with pytest.raises(ModelError):
+        dac1_node(str(tmp_path / "missing.spice"), "ng")
 
 
 def test_model_fails_on_an_unknown_parameter(tmp_path):
