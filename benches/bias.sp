@@ -50,6 +50,43 @@ Rqbb qbb_s qbb 50
 Eo1b o1b 0 vddb 0 0.5
 Eo2b o2b 0 vddb 0 0.5
 
+* SUPPLY DIPS WITH EN HIGH (pd falls at 1 us, vdd falls from 10 to 11 us, returns from 16 to 17 us)
+* The power-down lines come from the sequencer's drivers, so pd stays low and pdb follows vdd.
+.param vdip1=0.6 vdip2=1.2
+Vsc vddc_s 0 pwl(0 {vdd} 10u {vdd} 11u {vdip1} 16u {vdip1} 17u {vdd})
+Vbc vddc_s vddc 0
+Vpdc pdc_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Bpdbc pdbc_s 0 V=v(vddc_s)*(1-v(pdc_s)/{vdd})
+Rpdc pdc_s pdc 50
+Rpdbc pdbc_s pdbc 50
+Xbc vddc 0 pdc pdbc ib1c ib2c id1c id2c vcmc okc bias
+XLB1c ib1c ib1c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLB2c ib2c ib2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xd1c vddc 0 pdc pdbc id1c qc qbc o1c o1c dac1
+Xd2c vddc 0 pdc pdbc id2c qc qbc o2c o2c dac2
+Cvcmc vcmc 0 10p
+Rqc vddc_s qc 50
+Rqbc qbc 0 50
+Eo1c o1c 0 vddc 0 0.5
+Eo2c o2c 0 vddc 0 0.5
+
+Vsd vddd_s 0 pwl(0 {vdd} 10u {vdd} 11u {vdip2} 16u {vdip2} 17u {vdd})
+Vbd vddd_s vddd 0
+Vpdd pdd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Bpdbd pdbd_s 0 V=v(vddd_s)*(1-v(pdd_s)/{vdd})
+Rpdd pdd_s pdd 50
+Rpdbd pdbd_s pdbd 50
+Xbd vddd 0 pdd pdbd ib1d ib2d id1d id2d vcmd okd bias
+XLB1d ib1d ib1d 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLB2d ib2d ib2d 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xd1d vddd 0 pdd pdbd id1d qd qbd o1d o1d dac1
+Xd2d vddd 0 pdd pdbd id2d qd qbd o2d o2d dac2
+Cvcmd vcmd 0 10p
+Rqd vddd_s qd 50
+Rqbd qbd 0 50
+Eo1d o1d 0 vddd 0 0.5
+Eo2d o2d 0 vddd 0 0.5
+
 * R1 COPY (4 x res_high_po_0p69 L=52, 0.4 V across it)
 Vr1p r1p 0 {vdd/2+0.2}
 Vr1n r1n 0 {vdd/2-0.2}
@@ -61,7 +98,7 @@ XR1d r1c r1n 0 sky130_fd_pr__res_high_po_0p69 L=52
 .control
 set num_threads=1
 option method=gear
-save vdda vddb i(vo1pa) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb) v(vcma)
+save vdda vddb vddc vddd v(okc) v(okd) i(vo1pa) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb) v(vcma)
 tran 5n 30u 0 20n
 
 * SETTLED VALUES
@@ -127,6 +164,34 @@ if okramp < 0
 end
 let r1 = 0.4/ir1
 
+* SUPPLY DIPS
+* A dip counts as failed when bias_ok never falls below half the momentary supply between the start
+* of the falling edge and the end of the rising edge, or when it is not high over the last 4 us.
+let dipc = v(okc) - 0.5*v(vddc)
+let dipd = v(okd) - 0.5*v(vddd)
+meas tran dipc_min min dipc from=10u to=17u > /dev/null
+meas tran dipd_min min dipd from=10u to=17u > /dev/null
+meas tran okc_end min v(okc) from=26u to=30u > /dev/null
+meas tran okd_end min v(okd) from=26u to=30u > /dev/null
+meas tran t_okc when v(okc)=$&half rise=last > /dev/null
+meas tran t_okd when v(okd)=$&half rise=last > /dev/null
+let dip_failures = (dipc_min ge 0) + (dipd_min ge 0) + (okc_end lt 0.9*vddv) + (okd_end lt 0.9*vddv)
+let back_c = t_okc - 17u
+if back_c < 0
+  let back_c = 0
+end
+let back_d = t_okd - 17u
+if back_d < 0
+  let back_d = 0
+end
+let back = back_c
+if back_d > back
+  let back = back_d
+end
+let dip_ok_us = back*1e6
+let dip_ok_06_us = back_c*1e6
+let dip_ok_12_us = back_d*1e6
+
 * FIGURES
 let start_us = worst*1e6
 let start_en_us = en*1e6
@@ -160,5 +225,9 @@ echo "vcm_err_mv = $&vcm_err_mv"
 echo "vcm_pd_mv = $&vcm_pd_mv"
 echo "vdd_ok_v = $&vdd_ok"
 echo "ok_low_max_v = $&ok_low"
+echo "dip_ok_us = $&dip_ok_us"
+echo "dip_ok_06_us = $&dip_ok_06_us"
+echo "dip_ok_12_us = $&dip_ok_12_us"
+echo "dip_failures = $&dip_failures"
 .endc
 .end

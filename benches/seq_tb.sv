@@ -9,6 +9,8 @@ module seq_tb;
     localparam int RELEASE_CLOCKS = 61; // rising edges from en to the integrator release
     localparam int HOLD_COUNT = 58;     // edges after which a missing bias_ok stops the count
     localparam int READY_LIMIT = 400;
+    localparam int DROP_CLOCKS = 12;    // bias_ok held low while converting
+    localparam int DROP_GRACE = 2;      // edges that ready and rst_int may take to follow the loss
 
     logic clk = 1'b0;
     logic en;
@@ -50,7 +52,14 @@ module seq_tb;
         bias_edges = -1;
     end
 
-    always @(posedge dut.bias_ok) if (en) bias_edges = edges;
+    always @(posedge dut.bias_ok) if (en && bias_edges < 0) bias_edges = edges;
+
+    // BIAS_OK LOSS
+    // The loss is forced on the sequencer's bias_ok input. The sequencer must drop ready and raise
+    // rst_int, and run a whole wake-up again from the return of bias_ok.
+    logic bias_lost = 1'b0;
+    integer lost_edges = -1;            // edges since bias_ok fell, -1 when not lost
+    integer return_edges = -1;          // edges since bias_ok returned, -1 until it does
 
     // Each clock that bias_ok comes after HOLD_COUNT delays the release and ready by one clock.
     function automatic integer late_clocks();
@@ -68,6 +77,8 @@ module seq_tb;
     always @(posedge clk) begin
         logic want_reset, want_ready;
         edges = edges + 1;
+        if (lost_edges >= 0) lost_edges = lost_edges + 1;
+        if (return_edges >= 0) return_edges = return_edges + 1;
         #(PERIOD / 4);
 
         if (en !== 1'b1) begin
@@ -75,6 +86,20 @@ module seq_tb;
             if (dut.rst_int !== 1'b1) fail($sformatf("rst_int is %b in power-down", dut.rst_int));
             if (dut.pd !== 1'b1 || dut.pdb !== 1'b0)
                 fail($sformatf("pd and pdb are %b and %b in power-down", dut.pd, dut.pdb));
+        end else if (bias_lost) begin
+            if (lost_edges >= DROP_GRACE && dut.rst_int !== 1'b1)
+                fail($sformatf("rst_int is %b %0d clocks after bias_ok was lost", dut.rst_int, lost_edges));
+            if (lost_edges >= DROP_GRACE && ready !== 1'b0)
+                fail($sformatf("ready is %b %0d clocks after bias_ok was lost", ready, lost_edges));
+        end else if (return_edges >= 0) begin
+            want_reset = return_edges < RELEASE_CLOCKS;
+            want_ready = return_edges >= READY_CLOCKS;
+            if (dut.rst_int !== want_reset)
+                fail($sformatf("rst_int is %b at clock %0d after bias_ok returned", dut.rst_int, return_edges));
+            if (ready !== want_ready)
+                fail($sformatf("ready is %b at clock %0d after bias_ok returned", ready, return_edges));
+            if (return_edges > RELEASE_CLOCKS && !cmp_seen)
+                fail($sformatf("no comparator clock at clock %0d after bias_ok returned", return_edges));
         end else begin
             want_reset = bias_edges < 0 || edges < RELEASE_CLOCKS + late_clocks();
             want_ready = bias_edges >= 0 && edges >= READY_CLOCKS + late_clocks();
@@ -119,6 +144,23 @@ module seq_tb;
         en = level;
     endtask
 
+    task automatic drop_bias_ok();
+        @(posedge clk);
+        #(EN_DELAY);
+        force dut.sequencer.bias_ok = 1'b0;
+        bias_lost = 1'b1;
+        lost_edges = 0;
+        repeat (DROP_CLOCKS) @(posedge clk);
+        #(EN_DELAY);
+        release dut.sequencer.bias_ok;
+        if (dut.sequencer.bias_ok !== 1'b1) fail("bias_ok did not return after its release");
+        bias_lost = 1'b0;
+        lost_edges = -1;
+        return_edges = 0;
+        repeat (READY_CLOCKS + 20) @(posedge clk);
+        return_edges = -1;
+    endtask
+
     task automatic wait_ready();
         while (ready !== 1'b1 && edges < READY_LIMIT) @(posedge clk);
         if (ready !== 1'b1) fail($sformatf("ready did not rise within %0d clocks", READY_LIMIT));
@@ -135,6 +177,10 @@ module seq_tb;
         move_en(1'b1);
         wait_ready();
         repeat (150) @(posedge clk);
+
+        // bias_ok lost while converting, then back
+        drop_bias_ok();
+        repeat (20) @(posedge clk);
 
         // power-down
         move_en(1'b0);

@@ -10,17 +10,42 @@ XRB2 nrb1 nrb2 vss sky130_fd_pr__res_high_po_0p69 L=52
 XRB3 nrb2 vss vss sky130_fd_pr__res_high_po_0p69 L=52
 
 * START-UP
+* sense keeps the kick on until an eighth of the core current beats the leaker, so the core leaves
+* the kick near its own current on a slow supply ramp. The leaker is gated by start.
 XMU sense vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, so its leakage cannot flip sense
-* The leaker is gated by start, so nothing flows once sense has latched high.
 XML1 sense start nl1 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XML2 nl1 start nl2 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XML3 nl2 start vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS vbp start vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so XMU beats the leaker at every corner
 XMC sense pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCS sense vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ holds sense low while vdd ramps
+
+* RUNNING DETECTOR
+* sense holds its level once the leaker is off, so a dip can leave it high on a dead core. run is a
+* static copy of the core current against a small sink from the divider, low whenever the core
+* carries no current, and it restarts the kick and clears bias_ok.
+XPR run vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the core current
+XNR1 run nt5 nr1 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 100 to 200 nA, the only current drawn once running
+XNR2 nr1 nt5 nr2 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR3 nr2 nt5 nr3 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR4 nr3 nt5 nr4 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR5 nr4 nt5 nr5 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR6 nr5 nt5 nr6 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR7 nr6 nt5 nr7 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR8 nr7 nt5 nr8 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR9 nr8 nt5 nr9 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR10 nr9 nt5 nr10 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR11 nr10 nt5 nr11 vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR12 nr11 nt5 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR run pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* KICK
+* start = pd low and (sense or run low)
+XMS vbp start vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so the kick wins at every corner
 XSP1 nst pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSP2 start sense nst vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSN1 start sense vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP3 start run nst vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSN1 start sense nsr vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSN3 nsr run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSN2 start pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CTAT CURRENT
@@ -102,9 +127,11 @@ XIZN nzb nz vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.4
 XA1P okb nzb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XA2P okb sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XA3P okb pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA4P okb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XA1N okb nzb na1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XA2N na1 sense na2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA3N na2 pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA3N na2 pdb na3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA4N na3 run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XOP bias_ok okb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XON bias_ok okb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ skewed low for a supply below 0.6 V
 

@@ -58,19 +58,34 @@ module seq #(
         end
     end
 
+    // BIAS SEEN
+    // Set once bias_good has been high since en rose, so that a later loss of bias_ok can be told
+    // from the first start. This is the fifteenth flop.
+    logic bias_seen;
+
+    always_ff @(posedge run_clk or negedge en) begin
+        if (!en)
+            bias_seen <= 1'b0;
+        else if (bias_good)
+            bias_seen <= 1'b1;
+    end
+
     // WAKE-UP COUNTER
     logic [6:0] count;
 
     // Until bias_good the count runs up to N1 and waits there. A count at or above N1, which only a
     // supply ramp with en tied high can leave, is set to N1 at once, and so is an unknown one in
-    // simulation, because the wait is the branch that the comparison does not select.
+    // simulation, because the wait is the branch that the comparison does not select. After a loss
+    // of bias_ok the count is held at zero, so the wake-up starts again when bias_ok returns.
     always_ff @(posedge run_clk or negedge en) begin
         if (!en)
             count <= '0;
         else if (bias_good) begin
             if (count != 7'(N2))
                 count <= count + 7'd1;
-        end else if (count < 7'(N1))
+        end else if (bias_seen)
+            count <= '0;
+        else if (count < 7'(N1))
             count <= count + 7'd1;
         else
             count <= 7'(N1);
