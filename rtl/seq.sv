@@ -24,10 +24,15 @@ module seq #(
     sky130_fd_sc_hd__buf_4 pdb_driver (.A(en), .X(pdb));
 
     // ENABLE SYNCHRONIZER
-    // These two flops are the only logic clocked in power-down.
+    // The synchronizer and the run gate are clocked through a clock gate enabled by en itself, so
+    // that gate is the only cell clocked in power-down. Its latch is open while clk is low, so an en
+    // that rises with clk high reaches the first flop at the next rising edge, as without the gate.
+    logic sync_clk;
     logic en_meta, en_sync;
 
-    always_ff @(posedge clk or negedge en) begin
+    sky130_fd_sc_hd__dlclkp_1 sync_gate (.CLK(clk), .GATE(en), .GCLK(sync_clk));
+
+    always_ff @(posedge sync_clk or negedge en) begin
         if (!en) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
@@ -40,7 +45,7 @@ module seq #(
     // RUN CLOCK
     logic run_clk;
 
-    sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(clk), .GATE(en_sync), .GCLK(run_clk));
+    sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(sync_clk), .GATE(en_sync), .GCLK(run_clk));
 
     // BIAS_OK SYNCHRONIZER
     logic hold_n;  // low while en or bias_ok is low
