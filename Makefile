@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet signoff clean
+.PHONY: all build check layout plot mod noise crossings model_ideal flow datasheet signoff clean dip
 
 all: build
 
@@ -46,6 +46,17 @@ model_ideal:
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh
 crossings: build
 	sh scripts/crossings.sh $(CROSSINGS)
+
+# A supply dip to 0.6 V with en high at the top level, at ss_cold (runs/dip_ss_cold.md)
+benches/dip_steps.spice: scripts/dip_steps.py
+	python3 scripts/dip_steps.py $@
+
+dip: build benches/dip_steps.spice
+	mkdir -p runs
+	signoff sim $(CONFIG) dip --corner ss_cold --out build/dip_ss_cold > build/dip_ss_cold.txt
+	{ echo "# Supply dip at ss_cold"; echo; \
+	  echo "Written by make dip: signoff sim $(CONFIG) dip --corner ss_cold, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks rtl benches || echo ' with changes in the working tree'), $$(date -u +%F)."; \
+	  echo; echo '```'; cat build/dip_ss_cold.txt; echo '```'; } > runs/dip_ss_cold.md
 
 # The sequencer through the stock OpenROAD flow, as the seq_flow bench runs it
 flow:

@@ -256,3 +256,48 @@ seq_tb`, both through the scripts that the benches name.
   The test runs on the RTL. With the old counter the synthesized netlist gave the same two
   unknown outputs, and it has not been run with the new one, whose gates can only propagate an
   unknown count through the comparison.
+
+## Bias and sequencer after a supply dip
+
+The runs are `signoff sim signoff/baudwake.toml BENCH --corner C` on the schematic of the bias
+(runs/bias_dip.md) and the sequencer's own benches.
+
+- **A dead core read as running.** With en high, a core that has died during a dip to about 0.6 V
+  comes back with sense still high, so no kick came and bias_ok read 1 with no bias current (the
+  design review, finding R10). A scratch deck that set that state by .ic at ss_cold kept the core
+  off for the whole run with bias_ok at 1.62 V. A half copy of the core current (XPR) now meets a
+  sink of twelve W=0.42 L=8 devices on the divider tap nt5, about 100 to 200 nA and the only current
+  drawn once running. run is low whenever pd is low and the core carries no current, the kick fires
+  on run or sense low, and bias_ok needs sense, run, the supply check and pdb. The same state now
+  now restarts and settles to 5 % of its current within 1.31, 1.28 and 1.42 us at tt, ss_cold
+  and ff_hot with bias_ok low until it runs (bias_dead), where the same deck on b3844f1 leaves it off.
+- **The first sink shared the supply check's degeneration.** With nz low, XNZ sat in triode, its
+  source fell, and the extra gate drive went into the sink, which then matched the copy. run sat
+  near 0.9 V at tt and ff_hot, with the kick half on at ff_hot. The sink is a stack of its own.
+- **The kick ended too early on a slow supply ramp.** With run alone deciding the kick, a sink
+  driven from vcm was still off at 0.6 V of supply, because vcm lags the ramp behind its 10 pF. The
+  kick stopped with the core at a few percent of its current, the core crept up over 4 us, and the
+  supply check, which compares against a copy of that current, let bias_ok rise at 0.86 V at ff_hot
+  and fall again at 1.22 V. The old sense node is kept for that reason: an eighth of the core
+  current must beat the start-gated leaker, so the kick lasts until the core is near its current,
+  and run only adds the restart. bias_ok rises at 1.45 to 1.49 V on the ramp again.
+- **bias_ok pulsed at 0.8 V on the ramp at tt.** The flag gate first took startb, which is mushy
+  below 0.9 V where the standard PMOS barely conduct, and bias_ok reached 0.89 V. It now takes sense
+  and run directly in a four-input NAND.
+- **Bench time at ff_hot.** The bias bench's user CPU at ff_hot moves a lot with small netlist
+  changes, most of it in the first microsecond where the ramp instance sits near 0 V: 34 s at
+  b3844f1 in signoff's compatibility mode, 146 to 190 s with the twelve-device sink, more than 360 s
+  with six L=16 devices, and an operating point that failed at ss_cold with five L=20 devices. The
+  twelve L=8 devices stay. The bench's time-out needs room for 3 minutes of CPU at ff_hot.
+- **The sequencer needs a fifteenth flop.** After a loss of bias_ok the count must restart, but a
+  normal wake-up also sees bias_ok low for its first microsecond and must still give ready 92 clocks
+  after en, so the sequencer has to remember that bias_good has been high since en rose. No existing
+  flop holds that: the count, rst_int and ready are all cleared or set by the loss itself, and the en
+  synchronizer stays high. bias_seen is set by bias_good and cleared by en. While bias_seen is set
+  and bias_good is low the count is held at zero, so ready comes 92 clocks after bias_ok returns, as
+  after en. seq_tb drops bias_ok for 12 clocks while converting and checks that rst_int and ready
+  follow within two clocks and that ready returns exactly 92 clocks after bias_ok (0 failures; 348
+  with the sequencer of b3844f1). The reset test still finds no unknown output and no unsafe start,
+  since an unknown bias_seen takes the branch that the comparison does not select, like the count.
+- **DAC1's bypass timer is not restarted by a lost bias_ok.** It sits in dac1, which has no bias_ok
+  input, so the restart of the plan's section on robustness is not in this design yet.
