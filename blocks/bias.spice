@@ -77,13 +77,15 @@ XPO2 idac2 nsum vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=5.83 ad=1.69 as=1.69 p
 * OTA BIAS OUTPUTS
 * Own diode, so the wide output gates stay off the core node.
 XNO npo vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPO npo npo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB1 nb1 npo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 10 uA at tt
-XPB2 nb2 npo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
-* The wide LVT outputs leak about 60 nA each at ff and 125 C with their gates at vdd, so a standard
-* PMOS in each drain cuts them in power-down.
-XSB1 ib_ota1 pd nb1 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSB2 ib_ota2 pd nb2 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPO npo npo nso vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB1 ib_ota1 npo nsb1 vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 10 uA at tt
+XPB2 ib_ota2 npo nsb2 vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* The wide LVT outputs leak about 60 nA each at ff and 125 C with their gates at vdd, so standard
+* PMOS source switches cut them in power-down. The diode has its own switch at the same current
+* density, so the drops cancel in the mirror ratio.
+XSO nso pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB1 nsb1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XSB2 nsb2 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * COMMON-MODE DIVIDER
 * The switch heads the divider, so vcm falls to vss in power-down, where the OTA outputs and,
