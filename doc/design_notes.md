@@ -301,3 +301,30 @@ The runs are `signoff sim signoff/baudwake.toml BENCH --corner C` on the schemat
   since an unknown bias_seen takes the branch that the comparison does not select, like the count.
 - **DAC1's bypass timer is not restarted by a lost bias_ok.** It sits in dac1, which has no bias_ok
   input, so the restart of the plan's section on robustness is not in this design yet.
+
+## Power-down current toward the stretch
+
+The breakdown is runs/pd_breakdown_ff_hot.md (pd_parts at ff_hot, vin = 0). Of 4.17 uA at the start,
+the comparator draws 2.78 uA, the integrators 0.87 uA, the sequencer 0.37 uA and the bias 0.16 uA,
+so the stretch of 2 uA cannot be met in the bias and the sequencer alone. Three attempts were made
+there, each its own commit.
+
+- **Drain switches on the OTA bias outputs (86e9945).** XPB1 and XPB2, W=72 LVT with their gates at
+  vdd, leaked 61.5 nA each. Standard PMOS drain switches took the bias block from 155 to 32 nA and
+  the macro to 4.05 uA, but the OTA bias fell 1.8 % at tt, 3 % at ss_cold and 1.1 % at ff_hot. With
+  the outputs near 0.75 V a PMOS with its gate at vss has only about 1 V of drive, near a standard
+  device's threshold, so it dropped enough to squeeze XPB. Tying the switches' bodies to their
+  sources recovered only a fifth of it. int1_ac at ss_cold read ugf1 at 29.3 MHz on this version.
+- **The en synchronizer behind a clock gate enabled by en (d89463d).** The two synchronizer flops
+  and the run gate toggled with the clock in power-down, about 300 nA at ff_hot. A dlclkp with en on
+  its gate now clocks both, and the sequencer draws 152 nA (the macro 3.83 uA). ready still comes 92
+  clocks after en at tt, ss_cold and ff_hot (seq_check), seq_tb has no failure, and the flow routes
+  clean with 0.71 and 0.23 ns of slack. An en that rises just as clk rises can leave the gate's
+  latch undecided and give the synchronizer a short clock pulse, so the first synchronizer stage is
+  now that latch rather than a flop.
+- **Matched source switches on the OTA bias mirror (b803156).** Standard PMOS switches gated by pd
+  in the sources of XPB1, XPB2 and of their diode XPO, sized 9:1 with the mirror, keep the bias
+  block at 33 nA in power-down and the OTA bias within 0.15 % of its value before the switches.
+
+The best figure is 3.83 uA at vin = 0 in pd_parts (b803156). The comparator, which has no
+power-down switch, is the part that stands between it and 2 uA.
