@@ -21,6 +21,22 @@ the rising edge to the last rise of bias_ok through vdd/2, and 0 when it rose on
 | dip_failures | | | | 0 | 0 | 0 | 0 | 0 | 0 |
 | user CPU of the ngspice run, s | | 3.1 | | 10.8 | 10.4 | 145.7 | 10.8 | 9.0 | 84.1 |
 
+At b803156 (matched source switches on the OTA bias mirror), with the same bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| start_us (row startup, at most 5) | 1.388 | 1.261 | 1.449 |
+| bias_ok_en_us | 0.833 | 1.164 | 0.736 |
+| vdd_ok_v | 1.454 | 1.481 | 1.494 |
+| ok_low_max_v | 0.156 | 0.243 | 0.036 |
+| ib_ua | 10.055 | 7.218 | 14.523 |
+| ibias_ua | 37.04 | 28.60 | 50.01 |
+| ipd_bias_ua | 0.00007 | 0.00004 | 0.0327 |
+| vcm_pd_mv (row vcm_in_pd, at most 20) | 0.0004 | 0.0004 | 0.0126 |
+| dip_ok_us | 0.195 | 0.627 | 0.016 |
+| dip_failures | 0 | 0 | 0 |
+| user CPU of the ngspice run, s | | | 93.4 |
+
 The b3844f1 columns are the bench before the dips were added. At b3844f1 and ss_cold the 0.6 V dip
 left bias_ok at the supply through the flat part of the dip, and it fell only on the rising edge,
 when the supply check saw vdd below 1.4 V. Both designs therefore pass the dip count, and the case
