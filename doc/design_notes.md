@@ -328,3 +328,10 @@ there, each its own commit.
 
 The best figure is 3.83 uA at vin = 0 in pd_parts (b803156). The comparator, which has no
 power-down switch, is the part that stands between it and 2 uA.
+- **pd_current fails at ff_hot with the in-amp at +-0.8 V.** The pd bench now reads three inputs.
+  At b803156 it gives 12.41 uA, 3.83 uA from vdd and 8.58 uA through inp and inn at +-0.8 V; the
+  tree of 31eac10 gives 12.75 uA with the same 8.58 uA. With vcm at vss the in-amp holds the inputs
+  at +-0.4 V, and about 4.3 uA flows through each R1 into summing nodes held near vss (the design
+  review, finding R13). The cut switch between R1 and the summing node belongs in int1 and is not
+  in this tree. The planted bias fault reads 67.7 uA, so it fails either way, but until int1 is
+  mended the clean design fails the same row.
