@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise dac1_hold crossings model_ideal flow datasheet linearity model_crossing cpu_top signoff clean
+.PHONY: all build check layout plot mod noise dac1_hold crossings model_ideal flow datasheet linearity model_crossing cpu_top dip signoff clean
 
 all: build
 
@@ -81,6 +81,17 @@ linearity: build
 	signoff sim $(CONFIG) linearity --corner tt --out $(LINEARITY_OUT)
 	python3 scripts/linearity.py --report $(LINEARITY_OUT)/spec/linearity/tt runs/linearity_tt.md \
 	  "Run by make linearity (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
+
+# A supply dip to 0.6 V with en high at the top level, at ss_cold (runs/dip_ss_cold.txt, read in runs/dip_ss_cold.md)
+benches/dip_steps.spice: scripts/dip_steps.py
+	python3 scripts/dip_steps.py $@
+
+dip: build benches/dip_steps.spice
+	mkdir -p runs
+	signoff sim $(CONFIG) dip --corner ss_cold --out build/dip_ss_cold > build/dip_ss_cold.txt
+	{ echo "# Supply dip at ss_cold"; echo; \
+	  echo "Written by make dip: signoff sim $(CONFIG) dip --corner ss_cold, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks rtl benches || echo ' with changes in the working tree'), $$(date -u +%F)."; \
+	  echo; echo '```'; cat build/dip_ss_cold.txt; echo '```'; } > runs/dip_ss_cold.txt
 
 # The sequencer through the stock OpenROAD flow, as the seq_flow bench runs it
 flow:
