@@ -229,5 +229,6 @@ echo "dip_ok_us = $&dip_ok_us"
 echo "dip_ok_06_us = $&dip_ok_06_us"
 echo "dip_ok_12_us = $&dip_ok_12_us"
 echo "dip_failures = $&dip_failures"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -32,5 +32,6 @@ echo "dead_start_us = $&dead_start_us"
 echo "dead_ib_ua = $&dead_ib_ua"
 echo "dead_ok_end_v = $&dead_ok_end_v"
 echo "dead_ok_min_v = $&dead_ok_min_v"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -20,5 +20,6 @@ save v(vdd) v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.bias_ok) v(xdut.rst)
 * ready is due 92 clocks after en and again 92 clocks after bias_ok returns, then 256 bits are judged
 tran 10n 147u
 wrdata dip.txt v(vdd) v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.bias_ok) v(xdut.rst)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -52,5 +52,6 @@ let ipd_ua = max(max(ipd_ua_m08, ipd_ua_0), ipd_ua_p08)
 let ipd_vdd_ua = max(max(tran1.vdd_ua, tran2.vdd_ua), tran3.vdd_ua)
 let ipd_in_ua = max(max(tran1.in_ua, tran2.in_ua), tran3.in_ua)
 print ipd_ua ipd_vdd_ua ipd_in_ua ipd_ua_m08 ipd_ua_0 ipd_ua_p08
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

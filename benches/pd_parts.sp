@@ -125,5 +125,6 @@ tran 10n 20u
 meas tran i_seq_still avg vsseq#branch from=10u to=20u > /dev/null
 let i_seq_still_na = 1e9*i_seq_still
 print i_seq_still_na
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -114,6 +114,7 @@ echo "rst_int_pd = $&rst_int_pd"
 echo "clk_cmp_pd_toggles = $&clk_cmp_pd_toggles"
 echo "ipd_ua = $&ipd_ua"
 echo "dout_errors = $&dout_errors"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end
