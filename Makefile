@@ -8,7 +8,7 @@ build: build/seq.spice build/int1.gds benches/start_steps.spice
 
 # The top-level decks' breakpoints over the bias start-up, a generated file that is committed
 benches/start_steps.spice: scripts/start_steps.py
-	python3 scripts/start_steps.py $@
+	python3 scripts/start_steps.py start $@
 
 include scripts/seq.mk
 
@@ -83,8 +83,8 @@ linearity: build
 	  "Run by make linearity (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
 
 # A supply dip to 0.6 V with en high at the top level, at ss_cold (runs/dip_ss_cold.txt, read in runs/dip_ss_cold.md)
-benches/dip_steps.spice: scripts/dip_steps.py
-	python3 scripts/dip_steps.py $@
+benches/dip_steps.spice: scripts/start_steps.py
+	python3 scripts/start_steps.py return $@
 
 dip: build benches/dip_steps.spice
 	mkdir -p runs
