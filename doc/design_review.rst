@@ -166,3 +166,104 @@ Smaller points from the reading of the first cut:
 - CI time: the breakpoints that fixed R6 cost about as much as the 0.1 fC charge tolerance that they
   replace (1.63 against 1.57 s of CPU a clock, runs/step_control_tt.md), so CI still takes longer
   than 30 minutes and stays listed (ci-time).
+
+Review of the drawn first integrator and the model
+--------------------------------------------------
+
+A reading of the commit that met every row (b3844f1), with its CI records, added R10 to R14. A
+reading of the plan's extensions added P1 to P5, of which P1, P3 and P5 bear on this work and P2 and
+P4 on the third-order mode, which is not built yet. The runs named here are listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10, P3
+     - A supply dip with en high left the start-up's sense node high and its leaker off, so the
+       core regrew from leakage over seconds while bias_ok, comparing against a copy of the dead
+       core current, read 1. The sequencer parked at N1 and raised ready 31 clocks after bias_ok.
+     - serious
+     - A static running detector on a half copy of the core current. bias_ok needs it, and the
+       kick fires whenever pd is low and either it or the sense node is low. A 15th flop
+       (bias_seen) makes the sequencer hold its count at zero after a loss of bias_ok, so ready
+       returns a full wake-up later, while a first start still gives 92 clocks from en. DAC1's
+       bypass timer restarts on a loss of its reference current.
+     - bias bench, dips to 0.6 and 1.2 V with en high at every corner, rows dip_bias_ok_return
+       and dip_bias_ok_failures; bias_dead deck (a dead core with sense high, by .ic, comes back in
+       1.3 to 1.4 us); seq_tb drops bias_ok while converting (row seq_bench); run D1 at ss_cold,
+       the top level through a 0.6 V dip (runs/dip_ss_cold.md); run H1 for the timer restart
+   * - R11, P1
+     - DAC1's current was held on ng, whose only DC path was an off transistor's leakage, a corner
+       of 2 to 3 Hz at ff_hot and none at -40 C in the kit's models.
+     - serious
+     - A chain of four standard PMOS units from iref to ng, gated one replica Vsg below iref by
+       sixteen replicas of the same unit on 0.28 nA, conducts Ib / (64 UT) with no DC current.
+       ng carries 8.4 pF, which puts the corner at 2.6, 2.7 and 7.9 Hz at tt, ss_cold and ff_hot
+       and keeps the chain's own noise below the leaker's figure. No clocked path is used, so P1's
+       residual charge does not arise. The bypass opens after iref has settled. ng is shielded by
+       vss guards in met1 and met3 over its tracks. The model decays the release step with the
+       time constant of a small-signal block run at the same corner.
+     - run H1 (runs/dac1_hold.md): release step -0.042, -0.059 and -0.048 %, decaying with 62, 59
+       and 20 ms; the tau block run of the model bench at every corner (row sndr); run E1, int1's
+       in-band noise 18.18, 16.63 and 19.83 uV rms; the extracted full scale now equals the
+       schematic's (+0.50000 at +0.4 V at tt, run E1, and row function_tt)
+   * - R12
+     - The PMOS half sources' degeneration resistors were single segments with unequal neighbours.
+     - serious
+     - Each is two series halves, drawn P N N P between dummies, with psp and psn drawn by the same
+       generator. OTA1's sense capacitors have their bottom plates on the outputs.
+     - row offset on the redrawn, extracted int1: 5.20 mV (run E1). The kit gives two halves the
+       spread of the whole, so the split cannot show in this bench, and the systematic part is not
+       in a capacitance-only extraction.
+   * - R13
+     - In power-down an in-amp holding 0.8 V differential pushed 8.58 uA through R1 at ff_hot,
+       12.75 uA in all.
+     - serious
+     - R1 is cut at its summing-node end by an LVT PMOS with its gate on pd and its well on vdd,
+       off for every input down to -0.4 V. Its on-resistance is taken out of R1's segments.
+     - pd bench at -0.8, 0 and +0.8 V, rows pd_current and pd_input_current at ff_hot: 3.83 uA
+       and 0.13 nA at every input
+   * - R14
+     - Odd-order distortion was verified nowhere. The model was linear up to its clip.
+     - serious
+     - A transistor DC transfer at nine levels to +-0.7 V with INL and a fitted cubic. The model
+       takes OTA1's and OTA2's loaded gain against output swing from its block runs' sweep.
+     - run T (runs/linearity_tt.md): INL within 0.027 % FS, a measured third harmonic of
+       -86.4 dBc at -6 dBFS (floor -94.4 dBc), which the model's gain tables do not reproduce
+       (about -96 dBc, run R), so its source is still open; the datasheet labels each harmonic by
+       its source. Run T predates the input cut and the held gate (signoff/pending,
+       linearity-final).
+   * - P2, P4
+     - The shared second integrator and the overload detector of a third-order loop.
+     - moderate
+     - In the plan's third-order mode.
+     - open: the third-order mode is not built
+   * - P5
+     - The simulation-cost plan measured durations under contention, not CPU.
+     - moderate
+     - Every ngspice run prints or records its own user CPU, and scripts/bench_times.py prints it
+       beside the wall time. The top-level deck's CPU was split by variants.
+     - runs/ci_times.md (CPU per run of the final CI run) and run U1 (runs/cpu_top_tt.md): the
+       sequencer's cells take about three quarters of a top-level deck's CPU, the edge breakpoints
+       180 s of 396 s
+
+Smaller points from the same readings:
+
+- The agreement row reads the model with its noise sources off, and the noise fit starts at 1 Hz
+  (row agreement, run R).
+- The model bench ran at res and cap low, -40 C, where k2/k1 is lowest: 1.135, SNDR 79.21 dB
+  (run X3, runs/crossings.md).
+- The check of dout against q counts q's edges in every clock (analysis/bitstream.py, drive_errors,
+  used by mod and wake, with tests).
+- The two slips are corrected: the start-up's sense capacitor is about 0.1 pF in the design notes,
+  and the datasheet gives k2/k1 of 1.59, 1.94 and 1.30.
+- The start-up fault that the pd bench could not afford now runs in CI as bias_kick_in_pd, aimed at
+  pd_current (67.7 uA at ff_hot when planted).
+- The bias bench at the crossing ff_hot_low was run again after the held gate (runs/crossings.md).
+- The routed sequencer's extra cells and a coupling audit of the other high-impedance nodes belong
+  to the drawn macro and are not done.

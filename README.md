@@ -112,6 +112,11 @@ make crossings  # each block's shortest bench at the crossings of the specificat
 make flow       # the sequencer through the stock OpenROAD flow into build/seq_flow
 make model_ideal  # the real-number model with ideal blocks against the difference-equation loop
 make datasheet  # redraws doc/datasheet/*.png from the runs in build/ and sweeps the model at tt
+make dac1_hold  # DAC1's held gate over 600 ms at ss_cold, ff_hot and tt (runs/dac1_hold.md)
+make dip        # the top level through a supply dip to 0.6 V with en high at ss_cold (runs/dip_ss_cold.txt)
+make linearity  # the transistor loop's DC transfer at nine levels at tt (runs/linearity_tt.md)
+make model_crossing  # the model bench at res and cap low, -40 C, where k2/k1 is lowest
+make cpu_top    # user CPU of the top-level deck's variants, from the linearity run's folder
 ```
 
 `bash .ci/run` builds everything from source, runs the tests and the whole sign-off of every

@@ -24,6 +24,13 @@ ss_cold, ff_hot) are not repeated here.
 - **X2**: the bias bench at ff_hot_low run by `ngspice -b run.sp` on the deck that X1 wrote to
   build/crossings/ff_hot_low.bias/, with no time-out. It finished in 391 s.
 
+- **X4**: the bias bench at ff_hot_low again after DAC1's held gate and the bias block's running
+  detector and supply dips, commit 5796b72. `sh scripts/crossings.sh --only bias ff_hot_low` ran past
+  its 12-minute limit while a CI run shared the machine (a load of about 19 on 8 cores,
+  runs/crossings/ff_hot_low.bias.txt). `ngspice -b run.sp` on the deck it wrote, with no time-out,
+  then met every row in 263 s of user CPU: startup 1.46 us, bias_ok on the ramp at 1.470 V, vcm in
+  power-down 0.012 mV, bias_ok back 0.54 us after the dips, no failed dip.
+
 - **X3**: the model bench at ss_cold_rclow, `make model_crossing` (`sh scripts/crossings.sh --only
   model ss_cold_rclow`, which runs `signoff sim benches/crossings.toml model --corner ss_cold_rclow
   --samples 0 -j 1`) on 2026-12-24, on the working tree on top of commit 3ae736b with the model's
