@@ -381,6 +381,9 @@ echo "i1_run = $&i1_run"
 # DAC1's gate filter in small signal with the timer run out, so the bypass is open in the operating
 # point and ng is held by its DC path alone. A current at iref moves the reference and ng follows
 # through the filter, whose -3 dB point gives the time constant of the release step's decay.
+# The sweep runs to 1 GHz, so that a filter that is bypassed (ng tied to the reference diode, with a
+# corner near the diode's 1/gm against ng's capacitance) still gives its corner and a short time
+# constant rather than no figure.
 TAU_DECK = """baudwake model parameters: DAC1's gate-filter time constant
 """ + COMMON + """
 Vdd vdd 0 {vdd}
@@ -401,7 +404,7 @@ Iac 0 iref1 dc 0 ac 1n
 set num_threads=1
 op
 let open = v({filter_on}) gt {half}
-ac dec 40 0.01 100k
+ac dec 40 0.01 1g
 let h = abs(v({ng})/v(iref1))
 let h3 = h[0]/sqrt(2)
 meas ac fc when h=h3 fall=1

@@ -270,6 +270,12 @@ seq_tb`, both through the scripts that the benches name.
 - **ngspice's rusage is wall time here.** `rusage time` and `rusage totalcputime` both followed the
   wall clock when an ngspice run shared its core with a busy process (14.8 s against 5.0 s of user
   CPU from time(1)). User CPU is now read from the kernel's count for each ngspice process.
+- **The planted bypass fault gave no figure.** The model's tau run measured ng's -3 dB corner in a
+  sweep that ended at 100 kHz. With DAC1's bypass held on (the fault dac1_bypass_on), ng follows the
+  reference diode and its corner lies above the sweep, so the measure failed, the model exited 1
+  and the fault read as an error rather than as a missed sndr (the project's CI on 0b2c8ef). The
+  sweep now runs to 1 GHz: the fault reads sndr 67.2 dB at tt, and the clean design 80.61 dB with
+  a 75.7 ms time constant (signoff sim model at tt, with the fault's patch on a copy and without).
 - **Block-run slots held by finished runs.** The model's block runs waited for the first run they
   had started before starting another, so finished runs held their slots. A slot is now freed when
   any run ends.
@@ -376,7 +382,9 @@ The runs are `signoff sim signoff/baudwake.toml BENCH --corner C` on the schemat
   with the sequencer of b3844f1). The reset test still finds no unknown output and no unsafe start,
   since an unknown bias_seen takes the branch that the comparison does not select, like the count.
 - **DAC1's bypass timer is not restarted by a lost bias_ok.** It sits in dac1, which has no bias_ok
-  input, so the restart of the plan's section on robustness is not in this design yet.
+  input. The restart is made in dac1 itself instead: its loss detector clears the timer whenever its
+  reference current falls (Robustness of the first integrator, bypass timer on a loss of the
+  reference).
 
 ## Power-down current toward the stretch
 
@@ -408,6 +416,7 @@ power-down switch, is the part that stands between it and 2 uA.
   At b803156 it gives 12.41 uA, 3.83 uA from vdd and 8.58 uA through inp and inn at +-0.8 V; the
   tree of 31eac10 gives 12.75 uA with the same 8.58 uA. With vcm at vss the in-amp holds the inputs
   at +-0.4 V, and about 4.3 uA flows through each R1 into summing nodes held near vss (the design
-  review, finding R13). The cut switch between R1 and the summing node belongs in int1 and is not
-  in this tree. The planted bias fault reads 67.7 uA, so it fails either way, but until int1 is
-  mended the clean design fails the same row.
+  review, finding R13). The cut switch between R1 and the summing node belongs in int1 and was not
+  in that tree. The planted bias fault reads 67.7 uA, so it fails either way. With int1's input cut
+  merged, the pd bench at 5796b72 reads 3.830 uA at ff_hot at each of -0.8, 0 and +0.8 V, 0.13 nA
+  of it through inp and inn.
