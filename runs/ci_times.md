@@ -98,3 +98,32 @@ fault's reruns. Run F's table was not recorded.
 | seq_check | 3 | 6.3 | 17.1 |
 | wake | 3 | 65.1 | 191.7 |
 | whole CI run | | 74.7 | |
+
+## Run J: the project's CI on commit 0b2c8ef, 2026-12-24
+
+The CI that judged the commit submitted at the end of the second session on this issue (wall time
+6276 s). int1 SIGNOFF OPEN (ugf1_drawn listed), and baudwake's spec passed, but its faults check
+failed on one planted case: with DAC1's bypass held on, the model's tau block found no -3 dB corner
+below the end of its sweep, so the model exited 1 and sndr gave no figure instead of a miss. The
+sweep is mended in 3dc9e4c (design notes, model checks and simulation cost). Every ngspice run's
+user CPU was read. The table is as `.ci/run` printed it.
+
+| bench | ngspice runs | longest run (min) | summed run time (min) | longest user CPU (min) | summed user CPU (min) | runs with CPU unread |
+|---|---|---|---|---|---|---|
+| bias | 3 | 15.0 | 16.2 | 8.2 | 8.8 | 0 |
+| cmp | 3 | 1.3 | 3.5 | 0.7 | 2.1 | 0 |
+| int1_ac | 3 | 2.0 | 5.5 | 0.7 | 2.1 | 0 |
+| int2_ac | 3 | 0.9 | 2.5 | 0.4 | 1.1 | 0 |
+| mod | 27 | 70.1 | 645.3 | 43.3 | 391.1 | 0 |
+| model | 18 | 5.1 | 23.3 | 2.2 | 9.3 | 0 |
+| offset | 60 | 0.2 | 6.8 | 0.1 | 3.1 | 0 |
+| pd | 1 | 8.8 | 8.8 | 4.7 | 4.7 | 0 |
+| seq_check | 3 | 6.6 | 17.8 | 3.8 | 10.4 | 0 |
+| wake | 3 | 92.3 | 270.1 | 69.2 | 201.2 | 0 |
+| int1's own int1_ac | 3 | 0.6 | 1.7 | 0.6 | 1.7 | 0 |
+| whole CI run | | 104.6 | | | | |
+
+Each wake run needs about 69 minutes of CPU and each mod run up to 43, and with fifteen or more
+ngspice runs sharing eight cores at the start, the wall time of the longest wake run came within 8
+minutes of its doubled 50-minute time-out and the longest mod run within 10 of its doubled 40. The
+time-outs are now 70 and 45 minutes, above each run's CPU (3dc9e4c).
