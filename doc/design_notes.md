@@ -371,6 +371,12 @@ The runs are `signoff sim signoff/baudwake.toml BENCH --corner C` on the schemat
   b3844f1 in signoff's compatibility mode, 146 to 190 s with the twelve-device sink, more than 360 s
   with six L=16 devices, and an operating point that failed at ss_cold with five L=20 devices. The
   twelve L=8 devices stay. The bench's time-out needs room for 3 minutes of CPU at ff_hot.
+- **The bias bench stalls at ff_hot_low in hsa mode.** At the crossing ff_hot_low the bias bench
+  ran past its 20-minute limit with 1200 s of user CPU (run X5, runs/crossings.md). The deck that
+  it wrote met every row in 137 s of user CPU once `set ngbehavior=hsa` was left out of its
+  .spiceinit, and crept with small steps with that line alone kept, so the stall goes with
+  ngspice's HSPICE compatibility mode rather than with the machine's load. The cause inside that
+  mode is not found, and the row stays pending (crossing-bias-time).
 - **The sequencer needs a fifteenth flop.** After a loss of bias_ok the count must restart, but a
   normal wake-up also sees bias_ok low for its first microsecond and must still give ready 92 clocks
   after en, so the sequencer has to remember that bias_good has been high since en rose. No existing

@@ -31,6 +31,20 @@ ss_cold, ff_hot) are not repeated here.
   then met every row in 263 s of user CPU: startup 1.46 us, bias_ok on the ramp at 1.470 V, vcm in
   power-down 0.012 mV, bias_ok back 0.54 us after the dips, no failed dip.
 
+- **X5**: the same at commit 2532bbd, 2026-12-24, beside six other single-threaded ngspice runs on 8
+  cores. `sh scripts/crossings.sh --only bias ff_hot_low` ran past its 20-minute limit with 1200 s
+  of user CPU, so the time-out was not a matter of sharing (runs/crossings/ff_hot_low.bias.txt).
+  Two copies of the deck that it wrote were then run by `ngspice -b run.sp` with an empty HOME,
+  each with its own .spiceinit. With signoff's .spiceinit less its `set ngbehavior=hsa` line, the
+  run met every row in 137 s of user CPU: startup 1.455 us, bias_ok with en at 1.261 us, bias_ok
+  on the ramp at 1.470 V, vcm in power-down 0.012 mV, vcm error -2.22 mV, I1 R1 0.394 V, ib 13.88
+  uA, DAC1's current 4.288 uA, bias_ok back 0.535 us after the dips and no failed dip. With only
+  `num_threads=1`, `ngbehavior=hsa` and the source path, it crept with small steps and had
+  reached 0.46 us of the 30 us run after about 6 minutes; its end was lost when the machine
+  restarted. The stall goes with ngspice's HSPICE compatibility mode, which signoff's .spiceinit
+  sets as the kit's own spinit does, and not with the machine's load; its cause inside that mode
+  was not found.
+
 - **X3**: the model bench at ss_cold_rclow, `make model_crossing` (`sh scripts/crossings.sh --only
   model ss_cold_rclow`, which runs `signoff sim benches/crossings.toml model --corner ss_cold_rclow
   --samples 0 -j 1`) on 2026-12-24, on the working tree on top of commit 3ae736b with the model's
@@ -40,7 +54,7 @@ ss_cold, ff_hot) are not repeated here.
 
 | row or figure | limit | ff_hot_low | ss_hot_low | ff_cold_high | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| startup (us) | at most 5 | time-out in X1, 1.26 in X2 | 1.35 | 1.07 | 0.96 | 1.46 |
+| startup (us) | at most 5 | time-out in X1, X4 and X5; 1.26 in X2, 1.46 in X4 without the limit and in X5 without hsa mode | 1.35 | 1.07 | 0.96 | 1.46 |
 | bias_ok on the supply ramp (V) | | 1.466 in X2 | 1.495 | 1.440 | 1.454 | 1.498 |
 | I1 R1 (V) | | 0.394 in X2 | 0.406 | 0.401 | 0.414 | 0.392 |
 | ugf1 (MHz) | at least 25 | 47.1 | 33.1 | 56.3 | 52.1 | 34.9 |
