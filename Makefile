@@ -75,12 +75,14 @@ model_crossing: build
 cpu_top: build
 	python3 scripts/cpu_top.py $(LINEARITY_OUT)/spec/linearity/tt build/cpu_top_tt
 
-# The transistor loop's DC transfer at nine levels at tt, against the ideal loop (runs/linearity_tt.md)
+# The transistor loop's DC transfer at nine levels at tt, against the ideal loop (runs/linearity_tt.md).
+# LINEARITY_RUNS ngspice runs at once, one thread each (3 unless set; up to 9 with the cores for it).
 LINEARITY_OUT := build/linearity_tt
+LINEARITY_RUNS ?= 3
 linearity: build
-	signoff sim $(CONFIG) linearity --corner tt --out $(LINEARITY_OUT)
+	LINEARITY_RUNS=$(LINEARITY_RUNS) signoff sim $(CONFIG) linearity --corner tt --out $(LINEARITY_OUT)
 	python3 scripts/linearity.py --report $(LINEARITY_OUT)/spec/linearity/tt runs/linearity_tt.md \
-	  "Run by make linearity (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
+	  "Run by make linearity LINEARITY_RUNS=$(LINEARITY_RUNS) (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
 
 # A supply dip to 0.6 V with en high at the top level, at ss_cold (runs/dip_ss_cold.txt, read in runs/dip_ss_cold.md)
 benches/dip_steps.spice: scripts/start_steps.py

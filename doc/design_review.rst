@@ -264,6 +264,8 @@ Smaller points from the same readings:
   and the datasheet gives k2/k1 of 1.59, 1.94 and 1.30.
 - The start-up fault that the pd bench could not afford now runs in CI as bias_kick_in_pd, aimed at
   pd_current (67.7 uA at ff_hot when planted).
-- The bias bench at the crossing ff_hot_low was run again after the held gate (runs/crossings.md).
+- The bias bench at the crossing ff_hot_low was run again after the held gate: it runs past its
+  limit in ngspice's HSPICE compatibility mode and meets every row without that mode (runs X4 and
+  X5, runs/crossings.md); it stays open as crossing-bias-time in signoff/pending.
 - The routed sequencer's extra cells and a coupling audit of the other high-impedance nodes belong
   to the drawn macro and are not done.

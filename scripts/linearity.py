@@ -18,6 +18,8 @@ from analysis.model_run import CPU_FIGURE, environment
 import mod
 
 LEVELS_V = tuple(round(0.175 * k, 3) for k in range(-4, 5))
+# At most this many ngspice runs at once, one thread each; LINEARITY_RUNS in the environment sets
+# another count, up to one run a level, on a machine with the cores for it.
 MAX_RUNS = 3
 SINE_DBFS = -6.0
 
@@ -39,12 +41,22 @@ def write_deck(env, vin):
     return folder
 
 
-def run_all(env):
-    """Every level's top run, at most MAX_RUNS ngspice alive at once."""
+def max_runs():
+    """The count of ngspice runs alive at once: LINEARITY_RUNS if set, else MAX_RUNS."""
+    text = os.environ.get("LINEARITY_RUNS", "").strip()
+    if not text:
+        return MAX_RUNS
+    if not text.isdigit() or not 1 <= int(text) <= len(LEVELS_V):
+        raise RecordError(f"LINEARITY_RUNS must be a whole number from 1 to {len(LEVELS_V)}, not {text!r}")
+    return int(text)
+
+
+def run_all(env, limit=MAX_RUNS):
+    """Every level's top run, at most `limit` ngspice alive at once."""
     pending = [(vin, write_deck(env, vin)) for vin in LEVELS_V]
     running, failed = [], []
     while pending or running:
-        while pending and len(running) < MAX_RUNS:
+        while pending and len(running) < limit:
             vin, folder = pending.pop(0)
             log = open(os.path.join(folder, "run.log"), "w")
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -242,8 +254,9 @@ def main():
         print_figures(figures)
         write_report(output, figures, results, source)
         return
+    limit = max_runs()
     env = environment()
-    run_all(env)
+    run_all(env, limit)
     figures = analyse(measure_all(env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])))
     print_figures(figures)
 

@@ -37,3 +37,13 @@ def test_report_fails_on_a_missing_run(tmp_path):
                              str(tmp_path / "out.md"), "test"], capture_output=True, text=True)
     assert result.returncode != 0 and "linearity:" in result.stderr
     assert not (tmp_path / "out.md").exists()
+
+
+@pytest.mark.parametrize("value", ["0", "10", "three", "-1"])
+def test_a_bad_run_count_is_refused_before_any_run(tmp_path, value):
+    env = dict(os.environ, LINEARITY_RUNS=value, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n",
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "linearity.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "LINEARITY_RUNS" in result.stderr
+    assert list(tmp_path.iterdir()) == []
