@@ -37,10 +37,10 @@ and the item stands in signoff/pending.
      - ``make noise`` (bench noise_int1 at tt): 20.4 uV rms from 1 Hz to 20 kHz, DAC1 17.2 uV,
        recorded in runs/noise_int1_tt.txt. The model bench runs .noise of the extracted int1 and of
        int2 at every corner and adds their thermal and flicker parts to the model as seeded
-       sequences, labelled estimates: 18.0, 17.0 and 20.2 uV rms from 100 Hz to 20 kHz at tt,
-       ss_cold and ff_hot, row sndr 80.7, 81.0 and 80.0 dB (runs/model_corners.md and CI run G). The planted
-       fault dac1_bypass_on raises the ff_hot figure to 147 uV, and sndr fails at every corner
-       (66.1 to 68.4 dB in run G).
+       sequences, labelled estimates: 17.2, 15.7 and 18.8 uV rms from 100 Hz to 20 kHz at tt,
+       ss_cold and ff_hot, row sndr 80.6, 80.9 and 79.6 dB (CI run K, README). The planted
+       fault dac1_bypass_on raises the ff_hot noise to 147 uV (runs/model_corners.md), and sndr
+       fails at every corner (66.2 to 68.8 dB in run K).
    * - 4
      - The real 1-bit loop's quantization noise is about 84 dB, not 88 dB, so the SNDR margin is
        about 2 dB and the stretch cannot be met.
@@ -49,7 +49,7 @@ and the item stands in signoff/pending.
        scale. The stretch is expected to stay unmet.
      - model bench at every corner, row sndr on a -6 dBFS sine of each corner's own full scale,
        and sqnr_db, the same record with the noise sources off, for the quantization margin per
-       corner: 83.2, 83.8 and 82.5 dB at tt, ss_cold and ff_hot in CI run G. sndr_stretch is printed and unmet (signoff/pending, sndr-stretch). The model with
+       corner: 84.2, 83.8 and 82.4 dB at tt, ss_cold and ff_hot in CI run K. sndr_stretch is printed and unmet (signoff/pending, sndr-stretch). The model with
        ideal blocks gives 84.8 dB of SQNR against 85.0 dB of the difference-equation loop
        (runs/model_ideal.md).
    * - 5
@@ -58,10 +58,10 @@ and the item stands in signoff/pending.
      - One command bench (mod) runs three top-level transients in parallel. Faults aim at short
        benches. Each bench's time limit comes from a timed run.
      - CI wall time per bench and in total, recorded in runs/ci_times.md. CI still takes longer
-       than 30 minutes (75 min in run G), because the top-level transients need breakpoints
-       around every clock edge and the wake run on the extracted int1 takes 65 min, and that
-       stands in signoff/pending (ci-time). The model bench, which the model's fault reruns at
-       every corner, takes 4.2 min at the longest.
+       than 30 minutes (111 min in run K), because the top-level transients need breakpoints
+       around every clock edge and a wake run on the extracted int1 needs 69.5 min of user CPU,
+       and that stands in signoff/pending (ci-time). The model bench, which the model's fault
+       reruns at every corner, takes 2.3 min of CPU at the longest (run K).
    * - 6
      - The sequencer has no power-on reset, so a supply ramp with en high can leave ready asserted.
      - serious
@@ -194,7 +194,8 @@ P4 on the third-order mode, which is not built yet. The runs named here are list
        returns a full wake-up later, while a first start still gives 92 clocks from en. DAC1's
        bypass timer restarts on a loss of its reference current.
      - bias bench, dips to 0.6 and 1.2 V with en high at every corner, rows dip_bias_ok_return
-       and dip_bias_ok_failures; bias_dead deck (a dead core with sense high, by .ic, comes back in
+       and dip_bias_ok_failures (run K: bias_ok back at most 0.63 us after vdd, no failed dip);
+       bias_dead deck (a dead core with sense high, by .ic, comes back in
        1.3 to 1.4 us); seq_tb drops bias_ok while converting (row seq_bench); run D1 at ss_cold,
        the top level through a 0.6 V dip (runs/dip_ss_cold.md); run H1 for the timer restart
    * - R11, P1
@@ -217,7 +218,7 @@ P4 on the third-order mode, which is not built yet. The runs named here are list
      - serious
      - Each is two series halves, drawn P N N P between dummies, with psp and psn drawn by the same
        generator. OTA1's sense capacitors have their bottom plates on the outputs.
-     - row offset on the redrawn, extracted int1: 5.20 mV (run E1). The kit gives two halves the
+     - row offset on the redrawn, extracted int1: 5.20 mV (run E1), 5.28 mV in run K. The kit gives two halves the
        spread of the whole, so the split cannot show in this bench, and the systematic part is not
        in a capacitance-only extraction.
    * - R13
@@ -227,17 +228,21 @@ P4 on the third-order mode, which is not built yet. The runs named here are list
      - R1 is cut at its summing-node end by an LVT PMOS with its gate on pd and its well on vdd,
        off for every input down to -0.4 V. Its on-resistance is taken out of R1's segments.
      - pd bench at -0.8, 0 and +0.8 V, rows pd_current and pd_input_current at ff_hot: 3.83 uA
-       and 0.13 nA at every input
+       and 0.13 nA at every input (run K)
    * - R14
      - Odd-order distortion was verified nowhere. The model was linear up to its clip.
      - serious
      - A transistor DC transfer at nine levels to +-0.7 V with INL and a fitted cubic. The model
        takes OTA1's and OTA2's loaded gain against output swing from its block runs' sweep.
-     - run T (runs/linearity_tt.md): INL within 0.027 % FS, a measured third harmonic of
-       -86.4 dBc at -6 dBFS (floor -94.4 dBc), which the model's gain tables do not reproduce
-       (about -96 dBc, run R), so its source is still open; the datasheet labels each harmonic by
-       its source. Run T predates the input cut and the held gate (signoff/pending,
-       linearity-final).
+     - run T2 (``make linearity LINEARITY_RUNS=9`` on the final first integrator,
+       runs/linearity_tt.md, the datasheet's INL plot): INL within 0.044 % FS, the third harmonic
+       under about -82.8 dBc at -6 dBFS (c3 1.8 standard errors), and an even-order term, c2 4.4
+       standard errors, that gives -76.0 dBc of HD2 if a sine follows the DC transfer, about 75 dB
+       of SNDR at tt against the row's 78 dB. The model's odd gain tables give no such term
+       (largest harmonic -92.6 dBc at tt, run K). Its source is not found and it stands open
+       (signoff/pending, linearity-hd2; design notes). Run T, before the input cut and the held
+       gate, read a third harmonic of -86.4 dBc and c2 at 2.0 standard errors. The datasheet labels
+       each harmonic by its source.
    * - P2, P4
      - The shared second integrator and the overload detector of a third-order loop.
      - moderate
@@ -248,7 +253,7 @@ P4 on the third-order mode, which is not built yet. The runs named here are list
      - moderate
      - Every ngspice run prints or records its own user CPU, and scripts/bench_times.py prints it
        beside the wall time. The top-level deck's CPU was split by variants.
-     - runs/ci_times.md (CPU per run of the final CI run) and run U1 (runs/cpu_top_tt.md): the
+     - runs/ci_times.md (CPU per ngspice run of CI run K) and run U1 (runs/cpu_top_tt.md): the
        sequencer's cells take about three quarters of a top-level deck's CPU, the edge breakpoints
        180 s of 396 s
 
@@ -263,7 +268,7 @@ Smaller points from the same readings:
 - The two slips are corrected: the start-up's sense capacitor is about 0.1 pF in the design notes,
   and the datasheet gives k2/k1 of 1.59, 1.94 and 1.30.
 - The start-up fault that the pd bench could not afford now runs in CI as bias_kick_in_pd, aimed at
-  pd_current (67.7 uA at ff_hot when planted).
+  pd_current (58.9 uA at ff_hot when planted, run K).
 - The bias bench at the crossing ff_hot_low was run again after the held gate: it runs past its
   limit in ngspice's HSPICE compatibility mode and meets every row without that mode (runs X4 and
   X5, runs/crossings.md); it stays open as crossing-bias-time in signoff/pending.

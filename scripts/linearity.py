@@ -225,7 +225,10 @@ def write_report(path, figures, results, source):
     ratio2, ratio3 = abs(c2) / figures["sigma_c2"], abs(c3) / figures["sigma_c3"]
     lines.append(f"c1 is the full-scale error, which the dc error row covers. c2 is {ratio2:.1f} and c3 {ratio3:.1f} "
                  "standard errors from zero.")
-    if ratio2 > 2:
+    if ratio2 > 3:
+        lines.append(f"The transistors' c2 of {c2:+.5f} is more than three times its standard error, so the second "
+                     f"harmonic it implies, {hd2:.1f} dBc at -6 dBFS, is a measured figure of the DC transfer.")
+    elif ratio2 > 2:
         lines.append(f"The second harmonic that c2 implies, {hd2:.1f} dBc at -6 dBFS, is at the edge of what the "
                      "window resolves.")
     else:

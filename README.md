@@ -26,60 +26,86 @@ fixed number of clocks after enable.
 The first integrator (int1) is drawn and every bench that includes it (int1_ac, offset, pd, wake,
 mod and the model's block runs) runs on its extracted layout, capacitance only. Every other block
 is simulated from its schematic with the synthesized sequencer. The real-number model
-(model/baudwake.sv) takes its parameters from block runs at the same corner and gives the SNDR
-figures, whose noise is an estimate from .noise. Runs:
+(model/baudwake.sv) takes its parameters from block runs at the same corner, OTA1's and OTA2's
+loaded gain against output swing among them, and gives the SNDR figures, whose noise is an estimate
+from .noise. Runs:
 
-- **G**: `bash .ci/run` in a fresh clone with an empty HOME, commit d002c8f, 2026-12-24:
-  `signoff run signoff/int1.toml` (SIGNOFF OPEN, drc, lvs, pex and the layout fault passed) and
-  `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 30 of 30 spec items and the three planted faults passed), 75 minutes in all.
+- **K**: `bash .ci/run` in a fresh clone with an empty HOME, commit 97c83ee, 2026-12-24:
+  `signoff run signoff/int1.toml` (SIGNOFF OPEN: drc, lvs, pex and the layout fault passed,
+  ugf1_drawn listed in signoff/pending) and `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 32
+  of 32 spec items and the four planted faults passed), 6655 s in all. The nine runs of run T2 ran
+  beside it at nice 19 from its 22nd minute (runs/ci_times.md).
+- **J**: the project's CI on commit 0b2c8ef, whose user CPU per ngspice run is in runs/ci_times.md
+  (it failed on the planted fault dac1_bypass_on, mended in 3dc9e4c).
+- **E1**: int1's block figures re-read after the input cut, the held gate and the shield,
+  runs/int1_rereads.md.
+- **H1**: `make dac1_hold`, DAC1's held gate at -40 and 125 C, runs/dac1_hold.md.
+- **D1**: `make dip` at ss_cold, the top level through a supply dip with en high, runs/dip_ss_cold.md.
+- **R**: the model with each OTA's gain against swing, runs/model_gain_swing.md.
+- **X1, X3, X4, X5**: `make crossings` and its reruns, runs/crossings.md.
+- **U1**: `make cpu_top`, the top-level deck's CPU by part, runs/cpu_top_tt.md.
+- **P1**: the power-down current by block and device class at ff_hot, runs/pd_breakdown_ff_hot.md.
 - **C**: `make noise` at tt on the int1 schematic before the layout, runs/noise_int1_tt.txt.
 - **I1**: `make model_ideal`, the model with ideal blocks against the difference-equation loop,
   runs/model_ideal.md.
-- **X1**: `make crossings`, runs/crossings.md.
+- **T2**: `make linearity LINEARITY_RUNS=9` at tt on commit 97c83ee, the transistor loop's DC
+  transfer at nine levels on the final first integrator, runs/linearity_tt.md and the datasheet's
+  INL plot.
+- **G** and **T**: the CI run on commit d002c8f and `make linearity` on commit 3ae736b, which earlier
+  records in runs/ cite; run T's report is runs/linearity_tt.md as of commit 97c83ee.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| sndr, -6 dBFS sine of the corner's own full scale, 20 kHz band | at least 78 dB | 80.73 | 81.04 | 80.00 | model, extracted int1, noise estimated from .noise | G |
-| sndr_stretch (stretch) | at least 84 dB | 80.73 | 81.04 | 80.00 | model | G |
-| the same record with the model's noise sources off (sqnr_db) | | 83.17 | 83.78 | 82.51 | model | G |
-| agreement, model against transistors at -0.4, 0, +0.4 V | at most 0.5 % FS | 0.121 | 0.121 | 0.109 | model and extracted int1 | G |
-| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.30 | | | extracted int1 | G |
-| function, the same at every corner | at most 10 % FS | 0.30 | 0.96 | 0.74 | extracted int1 | G |
-| mid_scale, 0 V against the line through -0.4 and +0.4 V | at most 0.25 % FS | 0.000 | 0.012 | 0.042 | extracted int1 | G |
-| idd, converting supply current | at most 1.3 mA | 0.489 | | | extracted int1 | G |
-| ugf1, int1 loop-gain crossover | at least 25 MHz | 35.5 | 30.1 | 41.2 | extracted int1 | G |
-| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 35.5 | 30.1 | 41.2 | extracted int1, open (bias not drawn) | G |
-| pm1, int1 phase margin | at least 45 deg | 59.6 | 66.6 | 53.2 | extracted int1 | G |
-| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 66.9 | 54.2 | extracted int1 | G |
-| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | G |
-| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | G |
-| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.21 | 1.14 | 1.24 | schematic | G |
-| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | G |
-| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.83 | | extracted int1 | G |
-| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | G |
-| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.024 | 0.012 | 0.012 | extracted int1 | G |
-| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.05 | 2.09 | extracted int1 | G |
-| pd_current, power-down current, inputs counted | at most 10 uA | | | 4.16 | extracted int1 | G |
-| pd_input_current, through inp and inn in power-down | at most 0.1 uA | | | 0.00015 | extracted int1 | G |
-| pd_stretch (stretch) | at most 2 uA | | | 4.16 | extracted int1 | G |
-| seq_bench, failures of the sequencer's bench around the model | at most 0 | 0 | | | RTL and model | G |
-| seq_reset, outputs unknown after reset in Icarus | at most 0 | 0 | | | RTL | G |
-| flow_violations, routing, antenna, slew, cap and fanout | at most 0 | 0 | | | routed sequencer | G |
-| flow_slack_slow, worst setup and hold at ss_n40C_1v60, 5 % derate | at least 0 ns | 0.655 | | | routed sequencer | G |
-| flow_slack_fast, worst setup and hold at ff_100C_1v95, 5 % derate | at least 0 ns | 0.206 | | | routed sequencer | G |
-| int1's input noise, 100 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 17.96 | 16.97 | 20.15 | extracted int1 | G |
+| sndr, -6 dBFS sine of the corner's own full scale, 20 kHz band | at least 78 dB | 80.61 | 80.94 | 79.61 | model, extracted int1, noise estimated from .noise | K |
+| sndr_stretch (stretch) | at least 84 dB | 80.61 | 80.94 | 79.61 | model, unmet (signoff/pending) | K |
+| the same record with the model's noise sources off (sqnr_db) | | 84.23 | 83.77 | 82.39 | model | K |
+| agreement, model with its noise off against transistors at -0.4, 0, +0.4 V | at most 0.5 % FS | 0.158 | 0.158 | 0.242 | model and extracted int1 | K |
+| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.07 | | | extracted int1 | K |
+| function, the same at every corner | at most 10 % FS | 0.07 | 1.36 | 0.48 | extracted int1 | K |
+| mid_scale, 0 V against the line through -0.4 and +0.4 V | at most 0.25 % FS | 0.018 | 0.012 | 0.006 | extracted int1 | K |
+| idd, converting supply current | at most 1.3 mA | 0.490 | | | extracted int1 | K |
+| ugf1, int1 loop-gain crossover | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1 | K |
+| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1, open (bias not drawn) | K |
+| pm1, int1 phase margin | at least 45 deg | 58.3 | 65.7 | 52.1 | extracted int1 | K |
+| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 67.8 | 53.7 | extracted int1 | K |
+| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | K |
+| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | K |
+| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.39 | 1.27 | 1.45 | schematic | K |
+| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | K |
+| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.28 | | extracted int1 | K |
+| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | K |
+| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.012 | 0.012 | 0.036 | extracted int1 | K |
+| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.05 | 2.10 | extracted int1 | K |
+| pd_current, power-down current, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 uA | | | 3.83 | extracted int1 | K |
+| pd_input_current, through inp and inn in power-down, the same inputs | at most 0.1 uA | | | 0.00013 | extracted int1 | K |
+| pd_stretch (stretch) | at most 2 uA | | | 3.83 | extracted int1, unmet (signoff/pending) | K |
+| dip_bias_ok_return, vdd's return to bias_ok after dips to 0.6 and 1.2 V with en high | at most 5 us | 0.19 | 0.63 | 0.016 | schematic | K |
+| dip_bias_ok_failures, dips after which bias_ok held or did not return | at most 0 | 0 | 0 | 0 | schematic | K |
+| seq_bench, failures of the sequencer's bench around the model, bias_ok dropped while converting among them | at most 0 | 0 | | | RTL and model | K |
+| seq_reset, outputs unknown after reset in Icarus | at most 0 | 0 | | | RTL | K |
+| flow_violations, routing, antenna, slew, cap and fanout | at most 0 | 0 | | | routed sequencer | K |
+| flow_slack_slow, worst setup and hold at ss_n40C_1v60, 5 % derate | at least 0 ns | 0.714 | | | routed sequencer | K |
+| flow_slack_fast, worst setup and hold at ff_100C_1v95, 5 % derate | at least 0 ns | 0.228 | | | routed sequencer | K |
+| int1's input noise, 100 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 17.19 | 15.71 | 18.77 | extracted int1 | K |
 
 The model's row values are one noise seed and one start on 65536 clocks. With ideal blocks the
 model gives 84.8 dB of SQNR at -6 dBFS, against 85.0 dB for the difference-equation loop over 16
 starts (run I1), so the model's own stepping adds no measurable error, and the stretch of 84 dB
-stays out of reach of this loop. Run G also met the rows of our own: cmp_resolve 9.34 ns worst (ss_cold),
-cmp_edge_spread 0.7 ps, ready_count 92, rst_int_in_pd, cmp_clock_in_pd, vcm_in_pd, mid_scale,
-pd_input_current and seq_start_states (no start count of the sequencer's counter with en tied high
-releases the integrators early). The planted faults were caught: the Miller capacitor unit (pm1),
-DAC1's gate-filter bypass held on (sndr falls to 66.1 to 68.4 dB), ready one count early (seq_bench)
-and, in int1's own sign-off, an open capacitor unit (LVS). The corner crossings met every row
-(runs/crossings.md), and the -6 dBFS run at ss devices with res and cap low keeps v1 at 59 % and v2
-at 87 % of their OTAs' ranges.
+stays out of reach of this loop. The transistor loop's DC transfer (run T2) has an even-order term
+of 4.4 standard errors of its window, which would give -76.0 dBc of HD2 at -6 dBFS and about 75 dB
+of SNDR at tt if a sine follows it; the model has no such term, its source is not found, and it
+stands open in signoff/pending (linearity-hd2). Run K also met the rows of our own: cmp_resolve 9.34 ns worst
+(ss_cold), cmp_edge_spread 0.7 ps, ready_count 92, rst_int_in_pd, cmp_clock_in_pd, vcm_in_pd,
+mid_scale, pd_input_current, the dip rows and seq_start_states (no start count of the sequencer's
+counter with en tied high releases the integrators early). The pd bench reads 3.830 uA at each of
+-0.8, 0 and +0.8 V, 3.830 from vdd and 0.13 nA through inp and inn. The planted faults were caught:
+the Miller capacitor unit (pm1 falls to -4.0 deg), DAC1's gate-filter bypass held on (sndr falls to
+66.2 to 68.8 dB), ready one count early (seq_bench, 9 failures), the start-up kicking in power-down
+(pd_current 58.9 uA) and, in int1's own sign-off, an open capacitor unit (LVS). The corner
+crossings met every row (runs/crossings.md); the bias bench at ff_hot_low runs past its time limit
+in ngspice's hsa mode and meets every row without it (signoff/pending, crossing-bias-time). The -6
+dBFS run at ss devices with
+res and cap low keeps v1 at 59 % and v2 at 87 % of their OTAs' ranges.
 
 The routed sequencer keeps the 14 flops, both clock gates and the two power-down drivers of
 build/seq.spice, which the transistor benches simulate. The flow maps the rest of the logic again
@@ -115,6 +141,7 @@ make datasheet  # redraws doc/datasheet/*.png from the runs in build/ and sweeps
 make dac1_hold  # DAC1's held gate over 600 ms at ss_cold, ff_hot and tt (runs/dac1_hold.md)
 make dip        # the top level through a supply dip to 0.6 V with en high at ss_cold (runs/dip_ss_cold.txt)
 make linearity  # the transistor loop's DC transfer at nine levels at tt (runs/linearity_tt.md)
+                # LINEARITY_RUNS=N runs N levels at once, 1 to 9, 3 if not given
 make model_crossing  # the model bench at res and cap low, -40 C, where k2/k1 is lowest
 make cpu_top    # user CPU of the top-level deck's variants, from the linearity run's folder
 ```

@@ -31,7 +31,7 @@ the input resistors' type, so the full scale of ±0.8 V tracks the resistors. A 
 | loop filter | L(s) = k1/(sT)^2 + k2/(sT), k1 = 1, k2 = 1.5, NTF(z) = (1 - z^-1)^2 |
 | R1, C1, I1 | 100 kOhm per side, about 8 pF per side, 4 uA per side |
 | R2, C2, I2 | 200 kOhm, about 1.5 pF, 0.75 uA |
-| k2/k1 with the drawn sizes | 1.59 at tt, 1.94 at ss_cold, 1.30 at ff_hot (model bench, run G) |
+| k2/k1 with the drawn sizes | 1.59 at tt, 1.94 at ss_cold, 1.30 at ff_hot (model bench, run K) |
 | first integrator (int1) area | 290 um x 520 um, drawn (build/int1.gds) |
 
 ## Pins
@@ -70,37 +70,36 @@ Every figure below is taken at three corners.
 
 ## Characteristics
 
-Every figure below is from run G, unless its run column names another: `bash .ci/run` in a fresh clone with an empty HOME at commit
-d002c8f, which ran `signoff run signoff/baudwake.toml` to SIGNOFF PASS. Every bench that includes
-int1 runs on its extracted layout (capacitance only), every other block on its schematic, with the
-synthesized sequencer. The model rows come from the real-number model, sized by block runs at the
+Every figure below is from run K, unless its run column names another: `bash .ci/run` in a fresh
+clone with an empty HOME at commit 97c83ee, which ran `signoff run signoff/baudwake.toml` to
+SIGNOFF PASS. Every bench that includes int1 runs on its extracted layout (capacitance only), every
+other block on its schematic, with the synthesized sequencer. The model rows come from the real-number model, sized by block runs at the
 same corner. A figure at one corner only is taken where the specification sets it.
 
 | parameter | limit | tt | ss_cold | ff_hot | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.73 | 81.04 | 80.00 | dB | model, noise estimated from .noise | G |
-| SNR, the same record | | 81.06 | 81.39 | 80.34 | dB | model | G |
-| largest harmonic, the same record | | -93.2 | -93.6 | -94.6 | dBc | model with a flat OTA gain, so not the circuit's | G |
-| largest harmonic, model with each OTA's gain against swing | | -92.0 | -98.7 | -94.6 | dBc | model, gain table from the loop block run's output-range sweep (runs/model_gain_swing.md) | R |
-| third harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | -86.4 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V | T |
-| second harmonic at -6 dBFS, from the same fit | | -82.6 | | | dBc | transistors, at the edge of the window's resolution | T |
-| INL against the best line, nine levels to ±0.7 V | | 0.027 | | | % FS | transistors, extracted int1 | T |
-| SNDR with the noise sources off (quantization and block limits) | | 83.17 | 83.78 | 82.51 | dB | model | G |
-| full scale, 2 I1 R1 | | 0.799 | 0.810 | 0.805 | V | block runs | G |
-| model against transistors, density at -0.4, 0, +0.4 V | at most 0.5 | 0.121 | 0.121 | 0.109 | % FS | model and extracted int1 | G |
-| DC density error at -0.4, 0, +0.4 V | at most 2 (tt), 10 | 0.30 | 0.96 | 0.74 | % FS | extracted int1 | G |
-| density at 0 V against the line through -0.4 and +0.4 V | at most 0.25 | 0.000 | 0.012 | 0.042 | % FS | extracted int1 | G |
-| input-referred noise of int1, 100 Hz to 20 kHz (estimate from .noise) | | 17.96 | 16.97 | 20.15 | uV rms | extracted int1 | G |
-| input offset without trim, mean and 3 sigma, 30 samples at -40 and 125 C | within ±8 | | 5.83 | | mV | extracted int1 | G |
-| supply current, converting | at most 1.3 | 0.489 | | | mA | extracted int1 | G |
-| supply current in power-down, clock running, inputs counted | at most 10 | | | 4.16 | uA | extracted int1 | G |
-| current through inp and inn in power-down | at most 0.1 | | | 0.00015 | uA | extracted int1 | G |
-| vcm in power-down | at most 20 | 0.0004 | 0.0004 | 0.013 | mV | schematic | G |
-| OTA1 loop-gain crossover in int1 | at least 25 | 35.5 | 30.1 | 41.2 | MHz | extracted int1 | G |
-| OTA1 differential phase margin in int1 | at least 45 | 59.6 | 66.6 | 53.2 | deg | extracted int1 | G |
-| OTA1 common-mode phase margin in int1 | at least 45 | 62.2 | 66.9 | 54.2 | deg | extracted int1 | G |
-| OTA2 differential phase margin in int2 | at least 45 | 72.7 | 77.9 | 67.7 | deg | schematic | G |
-| OTA2 common-mode phase margin in int2 | at least 45 | 67.9 | 68.4 | 67.2 | deg | schematic | G |
+| SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.61 | 80.94 | 79.61 | dB | model, noise estimated from .noise | K |
+| SNR, the same record | | 81.11 | 81.35 | 79.97 | dB | model | K |
+| largest harmonic, the same record | | -92.6 | -93.6 | -93.9 | dBc | model, with each OTA's loaded gain against swing from its loop block run (runs/model_gain_swing.md) | K |
+| second harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | -76.0 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V, 4.4 standard errors of the window | T2 |
+| third harmonic at -6 dBFS, from the same fit | | under -82.8 | | | dBc | transistors, a bound: c3 is 1.8 standard errors of the window | T2 |
+| INL against the best line, nine levels to ±0.7 V | | 0.044 | | | % FS | transistors, extracted int1 | T2 |
+| SNDR with the noise sources off (quantization and block limits) | | 84.23 | 83.77 | 82.39 | dB | model | K |
+| full scale, 2 I1 R1 | | 0.799 | 0.820 | 0.804 | V | block runs | K |
+| model with its noise off against transistors, density at -0.4, 0, +0.4 V | at most 0.5 | 0.158 | 0.158 | 0.242 | % FS | model and extracted int1 | K |
+| DC density error at -0.4, 0, +0.4 V | at most 2 (tt), 10 | 0.07 | 1.36 | 0.48 | % FS | extracted int1 | K |
+| density at 0 V against the line through -0.4 and +0.4 V | at most 0.25 | 0.018 | 0.012 | 0.006 | % FS | extracted int1 | K |
+| input-referred noise of int1, 100 Hz to 20 kHz (estimate from .noise) | | 17.19 | 15.71 | 18.77 | uV rms | extracted int1 | K |
+| input offset without trim, mean and 3 sigma, 30 samples at -40 and 125 C | within ±8 | | 5.28 | | mV | extracted int1 | K |
+| supply current, converting | at most 1.3 | 0.490 | | | mA | extracted int1 | K |
+| supply current in power-down, clock running, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 | | | 3.83 | uA | extracted int1 | K |
+| current through inp and inn in power-down, the same inputs | at most 0.1 | | | 0.00013 | uA | extracted int1 | K |
+| vcm in power-down | at most 20 | 0.0004 | 0.0004 | 0.013 | mV | schematic | K |
+| OTA1 loop-gain crossover in int1 | at least 25 | 33.7 | 29.0 | 38.8 | MHz | extracted int1 | K |
+| OTA1 differential phase margin in int1 | at least 45 | 58.3 | 65.7 | 52.1 | deg | extracted int1 | K |
+| OTA1 common-mode phase margin in int1 | at least 45 | 62.2 | 67.8 | 53.7 | deg | extracted int1 | K |
+| OTA2 differential phase margin in int2 | at least 45 | 72.7 | 77.9 | 67.7 | deg | schematic | K |
+| OTA2 common-mode phase margin in int2 | at least 45 | 67.9 | 68.4 | 67.2 | deg | schematic | K |
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise
 figures are estimates from .noise runs of each integrator with its bias, which the model adds as
@@ -108,7 +107,7 @@ seeded sequences. Run C (`make noise` at tt on the int1 schematic before the lay
 runs/noise_int1_tt.txt) breaks the first integrator's noise down from 1 Hz, 20.4 uV rms in all. DAC1 gives 17.2 uV rms of it, R1
 8.7 uV and OTA1 5.8 uV. The comparator resolves 1 mV within
 9.34 ns and its retimed DAC edge moves by 0.7 ps between 1 mV and 300 mV inputs, worst over the three
-corners (run G, schematic).
+corners (run K, schematic).
 
 The 84 dB SNDR stretch of the specification is unmet with this second-order loop at OSR 128,
 because an ideal loop of this kind already sits near 85 dB of quantization noise at -6 dBFS
@@ -141,11 +140,13 @@ decays with 62, 59 and 20 ms (runs/dac1_hold.md, run H1).
 
 | step after en rises | limit | tt | ss_cold | ff_hot | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| bias start-up to 95 % of its current, from en and from a supply ramp | at most 5 | 1.21 | 1.14 | 1.24 | us | schematic | G |
-| ready, rising clock edges after en with bias_ok 2 us after en | exactly 92 | 92 | 92 | 92 | clocks | synthesized sequencer | G |
-| ready rises | at most 25 | 17.97 | 17.97 | 17.97 | us | extracted int1 | G |
-| vcm against vdd/2 when ready rises | at most 50 | 1.95 | 2.05 | 2.09 | mV | extracted int1 | G |
-| density of the 256 bits after ready against the next 256 | at most 1 | 0.024 | 0.012 | 0.012 | % FS | extracted int1 | G |
+| bias start-up to 95 % of its current, from en and from a supply ramp | at most 5 | 1.39 | 1.27 | 1.45 | us | schematic | K |
+| ready, rising clock edges after en with bias_ok 2 us after en | exactly 92 | 92 | 92 | 92 | clocks | synthesized sequencer | K |
+| ready rises | at most 25 | 17.97 | 17.97 | 17.97 | us | extracted int1 | K |
+| vcm against vdd/2 when ready rises | at most 50 | 1.95 | 2.05 | 2.10 | mV | extracted int1 | K |
+| density of the 256 bits after ready against the next 256 | at most 1 | 0.012 | 0.012 | 0.036 | % FS | extracted int1 | K |
+| bias_ok again after vdd returns from a 5 us dip to 0.6 or 1.2 V with en high | at most 5 | 0.19 | 0.63 | 0.016 | us | schematic | K |
+| dips after which bias_ok held through the dip or did not return | at most 0 | 0 | 0 | 0 | | schematic | K |
 
 The bits are valid from ready on.
 
@@ -161,13 +162,15 @@ their titles. These are design runs, not sign-off runs.
 | W | `signoff sim signoff/baudwake.toml wake --corner tt --out build/ds_wake_tt` | main checkout at commit 8163f7b, int1 extracted, records copied into build/ |
 | L | `make layout`, then `make plot` | build/int1.gds, doc/int1_layout.png |
 | R | `signoff sim signoff/baudwake.toml model --corner X --out build/model_X` at tt, ss_cold and ff_hot | commits e0a2d50 to 467045b, int1 extracted, the model with gain against swing |
-| T | `make linearity` (`signoff sim signoff/baudwake.toml linearity --corner tt --out build/linearity_tt`), runs/linearity_tt.md | commit 3ae736b, int1 extracted, other blocks schematic |
+| T2 | `make linearity LINEARITY_RUNS=9` (`signoff sim signoff/baudwake.toml linearity --corner tt --out build/linearity_tt`), runs/linearity_tt.md | commit 97c83ee, int1 extracted, other blocks schematic |
 
 ![Model output spectrum at the worst corner](datasheet/spectrum.png)
 
 The three runs S read 80.7, 81.0 and 80.0 dB of SNDR at tt, ss_cold and ff_hot, so ff_hot is the
 worst corner and its bitstream is shown. The ff_hot run repeated at commit 666bf75, with the
-sequencer's later changes, wrote the same bits, and run G gave the same SNDR at every corner. The model takes each corner's R, C, DAC currents, OTA gain,
+sequencer's later changes, wrote the same bits, and run G gave the same SNDR at every corner. Run K,
+with DAC1's held gate and the OTAs' gain tables, reads 80.6, 80.9 and 79.6 dB, ff_hot still the
+worst; the plot is not redrawn from it. The model takes each corner's R, C, DAC currents, OTA gain,
 crossover and swing, and comparator delay and offset from block runs of the same corner. Its resistor
 and DAC noise is an estimate from .noise. The spectrum is per bin of 78 Hz under a Hann window, scaled
 so that a full-scale sine's peak bin reads 0 dBFS.
@@ -187,16 +190,20 @@ of run S over the same 256-clock window after ready. At -0.4, 0 and +0.4 V it re
 
 ![INL at tt](datasheet/inl.png)
 
-The INL plot is run T. Each point is a whole top-level transient at one DC input, read over the
+The INL plot is run T2. Each point is a whole top-level transient at one DC input, read over the
 256-clock window after ready, less the best straight line through all nine. The ideal loop reads
 exactly its input at these levels. The window's own error, up to 0.07 % FS and 0.012 % FS rms over
-the range, sets the floor of the fit, which is -94.4 dBc for the third harmonic and -88.9 dBc for the
-second at -6 dBFS. The cubic's c3 is 2.5 and c2 2.0 standard errors from zero, so the -86.4 dBc of
-HD3 is a measured figure and the -82.6 dBc of HD2 lies at the edge of what the window resolves. The
-model's harmonic of run G came from a flat OTA gain. The model now takes each OTA's loaded gain
-against output swing from its loop block run (run R), and its DC transfer at the same nine levels
-gives a cubic under the window's floor at tt, so OTA gain alone does not account for the
-transistors' cubic, if that cubic is real (runs/model_gain_swing.md).
+the range, sets the floor of the fit, which is -94.4 dBc for the third harmonic and -88.9 dBc for
+the second at -6 dBFS. The cubic's c2 is 4.4 standard errors from zero and c3 1.8, so the DC
+transfer has a measured even-order term, which gives -76.0 dBc of HD2 for a -6 dBFS sine if a 20 kHz
+sine follows the DC transfer, and the third harmonic lies under about -82.8 dBc. The same even-order
+term shows in the mid_scale row of run K, 0.018 % FS at tt, where c2 gives 0.016 % FS. The model's
+gain tables are odd in the output, so it has no even-order term of this kind: its largest harmonic
+at -6 dBFS is -92.6 dBc at tt (run K), and a loop with -76 dBc of HD2 would read about 75 dB of SNDR
+at tt against the model's 80.6 dB and the specification's 78 dB. The term's source in the circuit is
+not found, and it stands open in signoff/pending (linearity-hd2). Run T, on commit 3ae736b before
+the input cut, the held gate and the redrawn first integrator, gave c2 at 2.0 standard errors (-82.6
+dBc) and 0.027 % FS of INL.
 
 ![Wake-up at tt](datasheet/wake.png)
 

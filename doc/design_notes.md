@@ -279,6 +279,12 @@ seq_tb`, both through the scripts that the benches name.
 - **Block-run slots held by finished runs.** The model's block runs waited for the first run they
   had started before starting another, so finished runs held their slots. A slot is now freed when
   any run ends.
+- **Time-outs at their runs' CPU.** In CI run K the bias run at ff_hot needed 9.9 min of user CPU
+  (0.4 min at tt; its CPU at ff_hot moves from one netlist to the next, runs/bias_dip.md) and
+  18.1 min of wall time under its doubled 10-minute time-out, and the longest mod run needed
+  45.5 min of CPU under a 45-minute time-out. Neither failed, but a busier machine would have
+  stopped them. The bias time-out is now 20 minutes and mod's 50, above each run's CPU
+  (runs/ci_times.md, run K).
 
 ## Robustness of the first integrator
 
@@ -338,6 +344,19 @@ bench deck (the dac_noise and dac1_tau circuits with one device changed).
   because the extracted netlist's device order sets each sample's draw. The kit's mismatch model
   gives two halves of one resistor the same spread as the whole, so the split cannot show in this
   bench, and its systematic part is not in a capacitance-only extraction.
+- **Even-order term of the DC transfer (open).** The linearity run on the final first integrator
+  (run T2, runs/linearity_tt.md) reads c2 = -0.00063 in its cubic, 4.4 standard errors under the
+  256-clock window's rms error, against 2.0 in run T before the input cut, the held gate and the
+  redrawn layout. If a 20 kHz sine follows the DC transfer, that is -76.0 dBc of HD2 at -6 dBFS and
+  about 75 dB of SNDR at tt, under the sndr row's 78 dB that the model meets. The even part of the
+  density error falls from +0.036 % FS at 0 V to -0.013 % FS at +-0.7 V. It follows the bits'
+  transition density (0.62 at 0 V, 0.13 at +-0.7 V, read from the same records) to within the
+  window's rms error, as an NRZ DAC whose rising and falling pulses carry unequal charge would give,
+  but a plain x^2 term fits as well, so the records do not tell the two apart. mid_scale at tt in run
+  K (0.018 % FS) agrees with c2 (0.016 % FS); at ss_cold and ff_hot it reads 0.012 and 0.006 % FS,
+  near the window's own spread. Not yet done: the check of each DAC pulse against its bit with q,
+  qb, clk and the integrator outputs saved over a few clocks at +-0.7 V, and a transistor sine run.
+  It stands in signoff/pending (linearity-hd2).
 
 ## Bias and sequencer after a supply dip
 

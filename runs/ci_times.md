@@ -127,3 +127,158 @@ Each wake run needs about 69 minutes of CPU and each mod run up to 43, and with 
 ngspice runs sharing eight cores at the start, the wall time of the longest wake run came within 8
 minutes of its doubled 50-minute time-out and the longest mod run within 10 of its doubled 40. The
 time-outs are now 70 and 45 minutes, above each run's CPU (3dc9e4c).
+
+## Run K: `.ci/run` in a fresh clone with an empty HOME, commit 97c83ee, 2026-12-24, 8 cores
+
+int1 SIGNOFF OPEN (ugf1_drawn listed) and baudwake SIGNOFF PASS: 32 of 32 spec items and the four
+planted faults (332 s), 6655 s in all. From its 22nd minute to its end the nine ngspice runs of the
+linearity run T2 ran beside it at nice 19, so they took CPU only from cores that CI left idle; the
+wall times below include that sharing and the user CPU does not. The tables are the output of
+`python3 scripts/bench_times.py build/signoff/baudwake/spec --total 6655 --runs` in the clone,
+copied here unchanged; int1's own sign-off ran three int1_ac runs of 0.5 min of CPU each.
+
+The bias run at ff_hot needed 9.9 min of user CPU, 25 times its run at tt, and 18.1 min of wall time
+under its doubled 10-minute time-out; the longest mod run needed 45.5 min of CPU under a 45-minute
+time-out. Both time-outs are raised above their CPU in the commit that records this run (bias 20,
+mod 50 minutes).
+
+| bench | ngspice runs | longest run (min) | summed run time (min) | longest user CPU (min) | summed user CPU (min) | runs with CPU unread |
+|---|---|---|---|---|---|---|
+| bias | 3 | 18.1 | 19.7 | 9.9 | 10.6 | 0 |
+| cmp | 3 | 1.1 | 3.2 | 0.6 | 1.7 | 0 |
+| int1_ac | 3 | 2.5 | 6.4 | 0.9 | 2.5 | 0 |
+| int2_ac | 3 | 0.8 | 2.2 | 0.3 | 1.0 | 0 |
+| mod | 27 | 76.1 | 697.1 | 45.5 | 408.1 | 0 |
+| model | 18 | 5.6 | 26.0 | 2.3 | 10.0 | 0 |
+| offset | 60 | 0.2 | 6.5 | 0.1 | 3.1 | 0 |
+| pd | 1 | 11.8 | 11.8 | 6.3 | 6.3 | 0 |
+| seq_check | 3 | 7.6 | 22.1 | 4.2 | 12.4 | 0 |
+| wake | 3 | 96.6 | 284.0 | 69.5 | 204.1 | 0 |
+| whole CI run | | 110.9 | | | | |
+
+| run | wall (min) | user CPU (min) |
+|---|---|---|
+| bias/ff_hot | 18.07 | 9.87 |
+| bias/ss_cold | 0.74 | 0.33 |
+| bias/tt | 0.85 | 0.39 |
+| cmp/ff_hot | 1.01 | 0.55 |
+| cmp/ss_cold | 1.15 | 0.57 |
+| cmp/tt | 1.03 | 0.58 |
+| int1_ac/ff_hot | 1.61 | 0.72 |
+| int1_ac/ss_cold | 2.48 | 0.91 |
+| int1_ac/tt | 2.34 | 0.88 |
+| int2_ac/ff_hot | 0.77 | 0.34 |
+| int2_ac/ss_cold | 0.73 | 0.33 |
+| int2_ac/tt | 0.71 | 0.34 |
+| mod/ff_hot/model/blocks/cmp | 1.79 | 0.80 |
+| mod/ff_hot/model/blocks/loop | 3.99 | 1.62 |
+| mod/ff_hot/model/blocks/noise1 | 0.08 | 0.03 |
+| mod/ff_hot/model/blocks/noise2 | 0.08 | 0.03 |
+| mod/ff_hot/model/blocks/tau | 0.10 | 0.04 |
+| mod/ff_hot/model/blocks/wake | 0.36 | 0.17 |
+| mod/ff_hot/vin_m0p4 | 74.13 | 43.94 |
+| mod/ff_hot/vin_p0p0 | 74.47 | 44.00 |
+| mod/ff_hot/vin_p0p4 | 74.58 | 43.93 |
+| mod/ss_cold/model/blocks/cmp | 1.85 | 0.92 |
+| mod/ss_cold/model/blocks/loop | 5.71 | 2.32 |
+| mod/ss_cold/model/blocks/noise1 | 0.07 | 0.03 |
+| mod/ss_cold/model/blocks/noise2 | 0.13 | 0.06 |
+| mod/ss_cold/model/blocks/tau | 0.10 | 0.06 |
+| mod/ss_cold/model/blocks/wake | 0.51 | 0.23 |
+| mod/ss_cold/vin_m0p4 | 75.87 | 45.29 |
+| mod/ss_cold/vin_p0p0 | 76.14 | 45.51 |
+| mod/ss_cold/vin_p0p4 | 75.09 | 44.11 |
+| mod/tt/model/blocks/cmp | 1.78 | 0.85 |
+| mod/tt/model/blocks/loop | 5.07 | 2.10 |
+| mod/tt/model/blocks/noise1 | 0.06 | 0.03 |
+| mod/tt/model/blocks/noise2 | 0.25 | 0.12 |
+| mod/tt/model/blocks/tau | 0.11 | 0.05 |
+| mod/tt/model/blocks/wake | 0.44 | 0.20 |
+| mod/tt/vin_m0p4 | 74.56 | 43.86 |
+| mod/tt/vin_p0p0 | 74.91 | 44.23 |
+| mod/tt/vin_p0p4 | 74.84 | 43.53 |
+| model/ff_hot/blocks/cmp | 2.20 | 0.84 |
+| model/ff_hot/blocks/loop | 4.37 | 1.74 |
+| model/ff_hot/blocks/noise1 | 0.17 | 0.05 |
+| model/ff_hot/blocks/noise2 | 0.16 | 0.04 |
+| model/ff_hot/blocks/tau | 0.10 | 0.03 |
+| model/ff_hot/blocks/wake | 0.66 | 0.22 |
+| model/ss_cold/blocks/cmp | 2.47 | 0.93 |
+| model/ss_cold/blocks/loop | 5.63 | 2.31 |
+| model/ss_cold/blocks/noise1 | 0.16 | 0.04 |
+| model/ss_cold/blocks/noise2 | 0.28 | 0.07 |
+| model/ss_cold/blocks/tau | 0.15 | 0.06 |
+| model/ss_cold/blocks/wake | 0.63 | 0.23 |
+| model/tt/blocks/cmp | 2.28 | 0.87 |
+| model/tt/blocks/loop | 5.24 | 2.13 |
+| model/tt/blocks/noise1 | 0.16 | 0.04 |
+| model/tt/blocks/noise2 | 0.39 | 0.12 |
+| model/tt/blocks/tau | 0.21 | 0.07 |
+| model/tt/blocks/wake | 0.74 | 0.24 |
+| offset/ss_cold_temp_-40_sample_1 | 0.11 | 0.06 |
+| offset/ss_cold_temp_-40_sample_10 | 0.16 | 0.08 |
+| offset/ss_cold_temp_-40_sample_11 | 0.14 | 0.06 |
+| offset/ss_cold_temp_-40_sample_12 | 0.12 | 0.05 |
+| offset/ss_cold_temp_-40_sample_13 | 0.13 | 0.06 |
+| offset/ss_cold_temp_-40_sample_14 | 0.12 | 0.05 |
+| offset/ss_cold_temp_-40_sample_15 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_16 | 0.11 | 0.06 |
+| offset/ss_cold_temp_-40_sample_17 | 0.15 | 0.06 |
+| offset/ss_cold_temp_-40_sample_18 | 0.11 | 0.05 |
+| offset/ss_cold_temp_-40_sample_19 | 0.10 | 0.05 |
+| offset/ss_cold_temp_-40_sample_2 | 0.07 | 0.05 |
+| offset/ss_cold_temp_-40_sample_20 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_21 | 0.19 | 0.08 |
+| offset/ss_cold_temp_-40_sample_22 | 0.20 | 0.08 |
+| offset/ss_cold_temp_-40_sample_23 | 0.15 | 0.07 |
+| offset/ss_cold_temp_-40_sample_24 | 0.10 | 0.05 |
+| offset/ss_cold_temp_-40_sample_25 | 0.15 | 0.07 |
+| offset/ss_cold_temp_-40_sample_26 | 0.15 | 0.07 |
+| offset/ss_cold_temp_-40_sample_27 | 0.13 | 0.06 |
+| offset/ss_cold_temp_-40_sample_28 | 0.13 | 0.06 |
+| offset/ss_cold_temp_-40_sample_29 | 0.16 | 0.08 |
+| offset/ss_cold_temp_-40_sample_3 | 0.11 | 0.05 |
+| offset/ss_cold_temp_-40_sample_30 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_4 | 0.11 | 0.05 |
+| offset/ss_cold_temp_-40_sample_5 | 0.10 | 0.05 |
+| offset/ss_cold_temp_-40_sample_6 | 0.08 | 0.05 |
+| offset/ss_cold_temp_-40_sample_7 | 0.08 | 0.05 |
+| offset/ss_cold_temp_-40_sample_8 | 0.16 | 0.07 |
+| offset/ss_cold_temp_-40_sample_9 | 0.13 | 0.06 |
+| offset/ss_cold_temp_125_sample_1 | 0.10 | 0.04 |
+| offset/ss_cold_temp_125_sample_10 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_11 | 0.09 | 0.05 |
+| offset/ss_cold_temp_125_sample_12 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_13 | 0.13 | 0.06 |
+| offset/ss_cold_temp_125_sample_14 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_15 | 0.10 | 0.04 |
+| offset/ss_cold_temp_125_sample_16 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_17 | 0.11 | 0.05 |
+| offset/ss_cold_temp_125_sample_18 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_19 | 0.10 | 0.05 |
+| offset/ss_cold_temp_125_sample_2 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_20 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_21 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_22 | 0.10 | 0.04 |
+| offset/ss_cold_temp_125_sample_23 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_24 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_25 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_26 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_27 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_28 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_29 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_3 | 0.10 | 0.05 |
+| offset/ss_cold_temp_125_sample_30 | 0.10 | 0.04 |
+| offset/ss_cold_temp_125_sample_4 | 0.10 | 0.05 |
+| offset/ss_cold_temp_125_sample_5 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_6 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_7 | 0.11 | 0.05 |
+| offset/ss_cold_temp_125_sample_8 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_9 | 0.09 | 0.04 |
+| pd/ff_hot | 11.85 | 6.34 |
+| seq_check/ff_hot | 6.93 | 4.08 |
+| seq_check/ss_cold | 7.56 | 4.21 |
+| seq_check/tt | 7.61 | 4.12 |
+| wake/ff_hot | 93.19 | 67.13 |
+| wake/ss_cold | 96.63 | 69.49 |
+| wake/tt | 94.19 | 67.50 |
