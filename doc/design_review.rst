@@ -269,8 +269,9 @@ Smaller points from the same readings:
   and the datasheet gives k2/k1 of 1.59, 1.94 and 1.30.
 - The start-up fault that the pd bench could not afford now runs in CI as bias_kick_in_pd, aimed at
   pd_current (58.9 uA at ff_hot when planted, run K).
-- The bias bench at the crossing ff_hot_low was run again after the held gate: it runs past its
-  limit in ngspice's HSPICE compatibility mode and meets every row without that mode (runs X4 and
-  X5, runs/crossings.md); it stays open as crossing-bias-time in signoff/pending.
+- The bias bench at the crossing ff_hot_low was run again after the held gate: it ran past its then
+  20-minute limit in ngspice's HSPICE compatibility mode and meets every row without that mode (runs
+  X4 and X5, runs/crossings.md). It has not been rerun under the bias time-out raised after run K,
+  and stays open as crossing-bias-time in signoff/pending.
 - The routed sequencer's extra cells and a coupling audit of the other high-impedance nodes belong
   to the drawn macro and are not done.
