@@ -4,7 +4,7 @@ CONFIG := signoff/baudwake.toml
 
 all: build
 
-build: build/seq.spice build/int1.gds benches/start_steps.spice
+build: seq build/int1.gds benches/start_steps.spice
 
 # The top-level decks' breakpoints over the bias start-up, a generated file that is committed
 benches/start_steps.spice: scripts/start_steps.py
@@ -30,8 +30,9 @@ check: build
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # MAIN JOB AND DESIGN RUNS
+# The whole modulator at tt, with a progress line a minute (runs/ci_times.md gives its CPU)
 mod: build
-	signoff sim $(CONFIG) mod --corner tt
+	sh scripts/progress.sh build/signoff/baudwake/spec/mod/tt/progress.txt signoff sim $(CONFIG) mod --corner tt
 
 noise: build
 	mkdir -p runs

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
-"""Whole modulator on transistors at -0.4, 0 and +0.4 V, and the real-number model beside it."""
+"""Whole modulator on transistors at -0.4, 0 and +0.4 V, and the real-number model beside it.
+
+The top-level runs co-simulate the sequencer's flops (seq_cosim), so a short run of the whole cell
+netlist gives the current of the cells that d_cosim replaces, which idd adds. signoff runs this
+bench once a corner, because the locked rows on it read all three inputs together, so its ngspice
+runs go one after another: one ngspice run a worker.
+"""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -10,8 +15,10 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, average,
-                                dc_error_pct, density, drive_errors, mid_error_pct, read_wrdata, valid_bits)
-from analysis.model_run import NOISE_AMPLITUDES, block_runs, environment, finish_ngspice, run_model, write_parameters
+                                dc_error_pct, density, drive_errors, mid_error_pct, read_wrdata, valid_bits,
+                                valid_instants)
+from analysis.cosim import model_card, report, run_ngspice
+from analysis.model_run import NOISE_AMPLITUDES, block_runs, environment, run_model, write_parameters
 
 INPUTS_V = (-0.4, 0.0, 0.4)
 ENABLE = 1e-6
@@ -21,19 +28,23 @@ STOP = ENABLE + 360 * PERIOD
 DECK = """baudwake modulator at vin = {vin} V
 .include {header}
 .include {netlist}
+{card}
 .param vin={vin} t_period={period} t_clk={first_edge_start} t_en={enable} vdd_en={{vdd}}
 Vdd vdd 0 {{vdd}}
 .include {root}/blocks/int2.spice
-.include {root}/blocks/baudwake.spice
+.include {root}/build/baudwake_cosim.spice
 .include {root}/benches/driver.spice
 .include {root}/benches/edge_steps.spice
-.include {root}/benches/start_steps.spice
-Xdut vdd 0 inp inn vcm clk en dout ready baudwake
+* The start-up steps of the cell decks guard the cell flops' clears as bias_ok rises; these flops
+* run in Icarus, so the decks go without them.
+Xdut vdd 0 inp inn vcm clk en dout ready baudwake_cosim
 Cdout dout 0 20f
 Cready ready 0 20f
 
 .control
 set num_threads=1
+* An XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit; the cell decks run at 7.
+set xtrtol=7
 save v(en) v(ready) v(dout) vdd#branch v(xdut.q)
 tran 10n {stop}
 wrdata top.txt v(en) v(ready) v(dout) vdd#branch v(xdut.q)
@@ -46,16 +57,69 @@ def run_name(vin):
     return "vin_" + f"{vin:+.1f}".replace("+", "p").replace("-", "m").replace(".", "p")
 
 
-def start(env, vin):
+# THE CELLS' CURRENT
+# The whole cell netlist of the sequencer (seq_split) alone, with the cells that d_cosim replaces on
+# vdd_cells. en and bias_ok are high from the start, so ready rises 92 clocks after en; q then
+# changes at every clock, a few ns after the edge as the comparator's retimed output does, which
+# is every bit's change and so more than any input gives (0.62 of clocks at 0 V). dout and ready
+# carry the bench's 20 fF; rst_int and the gates' enables hold still while converting.
+CELL_CLOCKS = 32
+CELL_STOP = ENABLE + (92 + CELL_CLOCKS + 4) * PERIOD
+
+CELL_DECK = """baudwake sequencer cells' converting current
+.include {header}
+.include {netlist}
+.param t_period={period} t_clk={first_edge_start} t_en={enable} vdd_en={{vdd}}
+Vdd vdd 0 {{vdd}}
+Vcells vdd_cells 0 {{vdd}}
+Vclk clkd 0 PULSE(0 {{vdd}} {{t_clk}} 1n 1n {{t_period/2-1n}} {{t_period}})
+Rclk clkd clk 50
+Ven en 0 PWL(0 0 {{t_en}} 0 {{t_en+1n}} {{vdd}})
+Vbias_ok bias_ok 0 {{vdd}}
+Vq q 0 PULSE(0 {{vdd}} {{t_clk+3n}} 0.1n 0.1n {{t_period-0.1n}} {{2*t_period}})
+* Steps of 0.4 ns over the first 1.2 ns of each clock edge, where the flops switch. The edge steps
+* of the top-level decks from 4 to 12.4 ns serve the comparator, which this deck lacks; with them the
+* run took 267 s of CPU at tt against 127 s, for the same 0.994 uA.
+Vstep0 step0 0 PULSE(0 1 {{t_clk}} 0.4n 0.4n {{t_period/2-0.4n}} {{t_period}})
+Rstep0 step0 0 1meg
+Vstep1 step1 0 PULSE(0 1 {{t_clk+0.8n}} 0.4n 0.4n {{t_period/2-0.4n}} {{t_period}})
+Rstep1 step1 0 1meg
+Xseq vdd 0 vdd_cells clk en bias_ok q pd pdb rst_int clk_cmp dout ready seq_split
+Cdout dout 0 20f
+Cready ready 0 20f
+
+.control
+set num_threads=1
+save v(ready) vcells#branch
+tran 10n {stop}
+wrdata cells.txt v(ready) vcells#branch
+.endc
+.end
+"""
+
+
+def run_top(env, vin, progress):
     folder = os.path.join(env["SIGNOFF_DIR"], run_name(vin))
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(DECK.format(vin=vin, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                 root=os.getcwd(), period=PERIOD, first_edge_start=FIRST_EDGE - 0.5e-9,
-                                 enable=ENABLE, stop=STOP))
-    log = open(os.path.join(folder, "run.log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return folder, process, log
+    text = DECK.format(vin=vin, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                       card=model_card(folder), root=os.getcwd(), period=PERIOD,
+                       first_edge_start=FIRST_EDGE - 0.5e-9, enable=ENABLE, stop=STOP)
+    run_ngspice(folder, text, f"mod: {run_name(vin)}", progress=progress)
+    return folder
+
+
+def cell_current(env, vdd, progress):
+    """Mean current of the co-simulated cells over CELL_CLOCKS clocks from the second clock after ready."""
+    folder = os.path.join(env["SIGNOFF_DIR"], "cells")
+    text = CELL_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=os.getcwd(),
+                            period=PERIOD, first_edge_start=FIRST_EDGE - 0.5e-9, enable=ENABLE, stop=CELL_STOP)
+    run_ngspice(folder, text, "mod: cells", progress=progress)
+    record = read_wrdata(os.path.join(folder, "cells.txt"), ["ready", "icells"])
+    _, instants = valid_instants(record, vdd, FIRST_EDGE, PERIOD, 2e-9)
+    if len(instants) < CELL_CLOCKS + 2:
+        raise RecordError(f"{folder}: {len(instants)} clocks after ready, {CELL_CLOCKS + 2} needed")
+    start = instants[1] + 2e-9
+    return -average(record["time"], record["icells"], start, start + CELL_CLOCKS * PERIOD)
 
 
 def measure(folder, vdd):
@@ -81,7 +145,7 @@ def model_densities(env):
     """
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
     os.makedirs(folder, exist_ok=True)
-    # one block run at a time, beside the three top runs
+    # one block run at a time: one ngspice run a worker
     params = block_runs(env, os.path.join(folder, "blocks"), limit=1)
     quiet = dict(params, **{name: 0.0 for name in NOISE_AMPLITUDES})
     params_path = os.path.join(folder, "params.txt")
@@ -97,29 +161,27 @@ def model_densities(env):
 def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
-    runs = [(vin, *start(env, vin)) for vin in INPUTS_V]
-    try:
-        model = model_densities(env)
-    except RecordError as error:
-        model = error
-    failed = []
-    for vin, folder, process, log in runs:
-        if finish_ngspice(process, log) != 0:
-            failed.append(f"ngspice exited {process.returncode} at vin = {vin} V (see {folder}/run.log)")
-    if isinstance(model, RecordError):
-        failed.append(f"model: {model}")
-    if failed:
-        raise RecordError("; ".join(failed))
+    progress = os.path.join(env["SIGNOFF_DIR"], "progress.txt")
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    report(progress, f"mod: {corner}: three top-level runs, the cells' run and the model, one at a time")
+    # The longest runs first, so a failure of the judged transients shows soonest.
+    folders = [(vin, run_top(env, vin, progress)) for vin in INPUTS_V]
+    cells = cell_current(env, vdd, progress)
+    report(progress, "mod: model")
+    model = model_densities(env)
 
     results, supplies = [], []
-    for vin, folder, _, _ in runs:
+    for vin, folder in folders:
         value, supply = measure(folder, vdd)
         results.append((vin, value))
         supplies.append(supply)
         print(f"density_{run_name(vin)[4:]} = {value:.5f}")
     print(f"dc_err_pct = {dc_error_pct(results):.4f}")
     print(f"mid_err_pct = {mid_error_pct(results):.4f}")
-    print(f"idd_ma = {1e3 * max(supplies):.4f}")
+    # The top-level runs' supply lacks the co-simulated cells; their current from the cell run is added.
+    print(f"idd_top_ma = {1e3 * max(supplies):.4f}")
+    print(f"idd_cells_ma = {1e3 * cells:.4f}")
+    print(f"idd_ma = {1e3 * (max(supplies) + cells):.4f}")
 
     # AGREEMENT WITH THE MODEL
     for vin, _ in results:

@@ -21,7 +21,8 @@ def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    params = block_runs(env)
+    # one block run at a time: one ngspice run a worker
+    params = block_runs(env, limit=1)
     params_path = os.path.join(folder, "params.txt")
     write_parameters(params_path, params, f"the block runs at {corner} in {folder}/blocks")
 

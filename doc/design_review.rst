@@ -275,3 +275,72 @@ Smaller points from the same readings:
   and stays open as crossing-bias-time in signoff/pending.
 - The routed sequencer's extra cells and a coupling audit of the other high-impedance nodes belong
   to the drawn macro and are not done.
+
+Review of the core at its edges
+-------------------------------
+
+A reading of the core at its edges (fd9bd5a, with CI run K) added R15 to R21 and three smaller
+points. R18 and R19 are closed here; the others stand open in signoff/pending until their parts are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15, R16
+     - DAC1's rising and falling bit changes carry different charge, an even-order error that the
+       model lacks and that mid_scale, which allows c2 up to 0.01, cannot see.
+     - serious
+     - An edge-charge bench of each DAC with rows of our own, mended switch drives and the
+       measured edge charge in the model.
+     - open (signoff/pending, dac-edge-charge and linearity-hd2)
+   * - R17
+     - DAC1's held gate after a supply dip at tt and ff_hot is read by no bench.
+     - serious
+     - Restart DAC1's timer from the bias's own loss signal and run the top-level dip at every
+       corner.
+     - open (signoff/pending, dip-corners, whose text now says what its runs read)
+   * - R18
+     - The top-level transients cost too much for a smaller machine, and mod ran three ngspice
+       runs a worker.
+     - serious
+     - The sequencer's flops and logic run in d_cosim under Icarus in mod, wake and linearity; the
+       en drivers and the three clock gates stay transistor cells, the bridges switch at vdd/2,
+       drive through 4.5 kOhm from 30 ps edges, and leave the co-simulated cells' input pin loads
+       on en, bias_ok, q and the gated clocks. The decks keep trtol at 7 and drop the start-up
+       steps, which served the cell flops' clears. mod runs its three
+       inputs, a short run of the whole cell netlist for the cells' converting current
+       (idd_cells_ma, added to idd) and its block runs one at a time, and so does the model bench.
+       pd, pd_parts, dip, bias_dead and seq_check keep the whole cell netlist.
+     - run V (runs/cosim_compare.md): every judged bit at -0.4, 0 and +0.4 V and the wake record
+       at every corner, cells against co-simulation; runs L and M against run K in the README
+       (agreement, function, mid_scale, wake_time, wake_settle and idd); runs/ci_times.md (the
+       user CPU of every run of CI runs L and M); the equivalence test of the co-simulated cells
+       in make check (tests/test_seq_cosim.py)
+   * - R19
+     - layout/int1.py drew different tracks under different Python hash seeds.
+     - serious
+     - Track-order sorts break ties by net name.
+     - tests/test_int1_layout.py in make check: int1 drawn under PYTHONHASHSEED 1 and 2 gives the
+       same shapes on every layer
+   * - R20
+     - The comparator leaks 2.78 uA in power-down at ff_hot.
+     - moderate
+     - A power-down header or foot on cmp with q and qb parked.
+     - open (signoff/pending, pd-stretch)
+   * - R21
+     - A bias_ok that comes after the count has parked at N1 gives ready 34 clocks after it.
+     - moderate
+     - Release the integrators no sooner than a fixed count after bias_good in every path.
+     - open (signoff/pending, late-bias-ok)
+
+Smaller points from the same reading:
+
+- The README's table of results now follows the block diagram, and the list of runs follows the
+  table.
+- cmp's driver comments and the single threshold of scripts/linearity.py are not yet changed.

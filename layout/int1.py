@@ -578,8 +578,10 @@ def build(out):
         if lower:
             cell_b, lower_pins = draw_row(layout, f"int1_row{index}b", lower, devices, local)
         lower_nets = {p[2] for p in lower_pins}
-        first_x = lambda n: min([p[0] for p in placed_pins + lower_pins if p[2] == n])
-        share = lambda n: (sum(p[2] == n for p in lower_pins) - sum(p[2] == n for p in placed_pins), first_x(n))
+        # Both keys end in the net name. The nets come from sets, whose order follows the hash
+        # seed, and two nets can share a first pin x (an upper pin over an unshifted lower one).
+        first_x = lambda n: (min([p[0] for p in placed_pins + lower_pins if p[2] == n]), n)
+        share = lambda n: (sum(p[2] == n for p in lower_pins) - sum(p[2] == n for p in placed_pins),) + first_x(n)
         nets = (sorted(upper_nets - lower_nets, key=first_x) + sorted(upper_nets & lower_nets, key=share)
                 + sorted(lower_nets - upper_nets, key=first_x))
         slots = places(nets)

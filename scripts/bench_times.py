@@ -25,7 +25,8 @@ def run_times(spec_dir):
     """{bench: [(run folder, wall seconds, user CPU seconds or None)]}.
 
     A run folder holds run.log and the deck it ran, and its wall time runs from the earliest of its
-    other files to the last write of run.log.
+    other files to the last write of run.log. A link counts at the time it was made, not its
+    target's: the co-simulated decks link the compiled sequencer from build/.
     """
     times = {}
     for log in sorted(spec_dir.rglob("run.log")):
@@ -33,7 +34,7 @@ def run_times(spec_dir):
         files = [path for path in folder.iterdir() if path.is_file() and path.name != "run.log"]
         if not files:
             raise ValueError(f"{folder}: no input file beside run.log")
-        start = min(path.stat().st_mtime for path in files)
+        start = min(path.lstat().st_mtime for path in files)
         bench = folder.relative_to(spec_dir).parts[0]
         times.setdefault(bench, []).append((folder.relative_to(spec_dir), log.stat().st_mtime - start, user_cpu(log)))
     if not times:

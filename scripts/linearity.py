@@ -13,6 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from analysis.bitstream import CLOCK_PERIOD, DENSITY_CLOCKS, FIRST_EDGE, FULL_SCALE_V, RecordError
+from analysis.cosim import model_card
 from analysis.ideal_loop import window_density
 from analysis.model_run import CPU_FIGURE, environment
 import mod
@@ -36,7 +37,7 @@ def write_deck(env, vin):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(mod.DECK.format(vin=vin, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                     root=os.getcwd(), period=CLOCK_PERIOD, first_edge_start=FIRST_EDGE - 0.5e-9,
+                                     card=model_card(folder), root=os.getcwd(), period=CLOCK_PERIOD, first_edge_start=FIRST_EDGE - 0.5e-9,
                                      enable=mod.ENABLE, stop=mod.STOP))
     return folder
 

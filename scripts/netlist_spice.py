@@ -16,6 +16,19 @@ class NetlistError(Exception):
     pass
 
 
+def read_design(path):
+    """A Yosys JSON netlist as a dict."""
+    try:
+        design = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(design, dict):
+        raise NetlistError(f"{path} is not a Yosys JSON netlist")
+    return design
+
+
 def read_subckts(path):
     """Return {name: (pins, lines, called)} for every .subckt in a SPICE file."""
     try:
@@ -211,14 +224,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        try:
-            design = json.loads(Path(args.json).read_text())
-        except OSError as error:
-            raise NetlistError(f"cannot read {args.json}: {error.strerror}") from None
-        except json.JSONDecodeError as error:
-            raise NetlistError(f"{args.json} is not valid JSON: {error}") from None
-        if not isinstance(design, dict):
-            raise NetlistError(f"{args.json} is not a Yosys JSON netlist")
+        design = read_design(args.json)
         subckts = read_subckts(args.cells)
         order = args.ports.split() if args.ports else None
         ports, instances = build(design, args.top, subckts, order)

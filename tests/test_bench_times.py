@@ -43,6 +43,21 @@ def test_cpu_and_wall_per_run(tmp_path):
     assert not any("| 0.00 |" in line for line in runs)
 
 
+def test_a_linked_file_counts_at_the_time_of_its_link(tmp_path):
+    target = tmp_path / "build" / "seq_logic.vvp"
+    target.parent.mkdir()
+    target.write_text("compiled")
+    long_ago = time.time() - 100000
+    os.utime(target, (long_ago, long_ago))
+    folder = tmp_path / "spec" / "mod" / "tt" / "vin_p0p0"
+    make_run(folder, "ngspice_user_cpu_s = 500.0\n", 600)
+    (folder / "seq_logic.vvp").symlink_to(target)
+    link_time = os.lstat(folder / "run.sp").st_mtime
+    os.utime(folder / "seq_logic.vvp", (link_time, link_time), follow_symlinks=False)
+    times = run_times(tmp_path / "spec")
+    assert times["mod"][0][1] == pytest.approx(600, abs=1)
+
+
 def test_a_run_without_its_deck_fails(tmp_path):
     folder = tmp_path / "pd" / "tt"
     folder.mkdir(parents=True)

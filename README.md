@@ -25,11 +25,82 @@ fixed number of clocks after enable.
 
 The first integrator (int1) is drawn and every bench that includes it (int1_ac, offset, pd, wake,
 mod and the model's block runs) runs on its extracted layout, capacitance only. Every other block
-is simulated from its schematic with the synthesized sequencer. The real-number model
+is simulated from its schematic. mod and wake run the synthesized sequencer's flops and logic in
+Icarus through ngspice's d_cosim, with its en drivers and clock gates as transistor cells, and mod
+adds the co-simulated cells' converting current from a short run of their transistors to idd. The
+other benches that include the sequencer (pd, pd_parts, dip, bias_dead, seq_check) run its whole
+cell netlist. The real-number model
 (model/baudwake.sv) takes its parameters from block runs at the same corner, OTA1's and OTA2's
 loaded gain against output swing among them, and gives the SNDR figures, whose noise is an estimate
-from .noise. Runs:
+from .noise. Each figure names its run, listed below the table.
 
+| row | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| sndr, -6 dBFS sine of the corner's own full scale, 20 kHz band | at least 78 dB | 80.61 | 80.94 | 79.61 | model, extracted int1, noise estimated from .noise | M |
+| sndr_stretch (stretch) | at least 84 dB | 80.61 | 80.94 | 79.61 | model, unmet (signoff/pending) | M |
+| the same record with the model's noise sources off (sqnr_db) | | 84.23 | 83.77 | 82.39 | model | M |
+| agreement, model with its noise off against transistors at -0.4, 0, +0.4 V | at most 0.5 % FS | 0.145 | 0.170 | 0.158 | model and extracted int1 | M |
+| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.06 | | | extracted int1 | M |
+| function, the same at every corner | at most 10 % FS | 0.06 | 1.37 | 0.40 | extracted int1 | M |
+| mid_scale, 0 V against the line through -0.4 and +0.4 V | at most 0.25 % FS | 0.012 | 0.006 | 0.036 | extracted int1 | M |
+| idd, converting supply current, the co-simulated cells' 0.0010 mA from their own run included | at most 1.3 mA | 0.490 | | | extracted int1 | M |
+| ugf1, int1 loop-gain crossover | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1 | M |
+| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1, open (bias not drawn) | M |
+| pm1, int1 phase margin | at least 45 deg | 58.3 | 65.7 | 52.1 | extracted int1 | M |
+| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 67.8 | 53.7 | extracted int1 | M |
+| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | M |
+| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | M |
+| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.39 | 1.27 | 1.45 | schematic | M |
+| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | M |
+| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.28 | | extracted int1 | M |
+| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | M |
+| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.012 | 0 | 0 | extracted int1 | M |
+| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.04 | 2.10 | extracted int1 | M |
+| pd_current, power-down current, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 uA | | | 3.83 | extracted int1 | M |
+| pd_input_current, through inp and inn in power-down, the same inputs | at most 0.1 uA | | | 0.00013 | extracted int1 | M |
+| pd_stretch (stretch) | at most 2 uA | | | 3.83 | extracted int1, unmet (signoff/pending) | M |
+| dip_bias_ok_return, vdd's return to bias_ok after dips to 0.6 and 1.2 V with en high | at most 5 us | 0.19 | 0.63 | 0.016 | schematic | M |
+| dip_bias_ok_failures, dips after which bias_ok held or did not return | at most 0 | 0 | 0 | 0 | schematic | M |
+| seq_bench, failures of the sequencer's bench around the model, bias_ok dropped while converting among them | at most 0 | 0 | | | RTL and model | M |
+| seq_reset, outputs unknown after reset in Icarus | at most 0 | 0 | | | RTL | M |
+| flow_violations, routing, antenna, slew, cap and fanout | at most 0 | 0 | | | routed sequencer | M |
+| flow_slack_slow, worst setup and hold at ss_n40C_1v60, 5 % derate | at least 0 ns | 0.714 | | | routed sequencer | M |
+| flow_slack_fast, worst setup and hold at ff_100C_1v95, 5 % derate | at least 0 ns | 0.228 | | | routed sequencer | M |
+| int1's input noise, 100 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 17.19 | 15.71 | 18.77 | extracted int1 | M |
+
+Runs L and M co-simulate the sequencer's flops in mod and wake, where run K simulated its cells.
+The rows that read those benches move within the spread of a 256-clock window's density (its step
+is 0.0121 % FS, and run V shows 67 of 268 decisions moving with a 10 ps change on no sampling
+path):
+
+| figure | run K, cells, tt / ss_cold / ff_hot | run L, co-simulated | run M, co-simulated, final decks |
+|---|---|---|---|
+| agreement (% FS) | 0.158 / 0.158 / 0.242 | 0.158 / 0.158 / 0.242 | 0.145 / 0.170 / 0.158 |
+| function, DC density error (% FS) | 0.07 / 1.36 / 0.48 | 0.07 / 1.36 / 0.48 | 0.06 / 1.37 / 0.40 |
+| mid_scale (% FS) | 0.018 / 0.012 / 0.006 | 0.012 / 0.018 / 0.012 | 0.012 / 0.006 / 0.036 |
+| wake_time (us) | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 |
+| wake_settle (% FS) | 0.012 / 0.012 / 0.036 | 0 / 0 / 0.012 | 0.012 / 0 / 0 |
+| idd at tt (mA) | 0.490 | 0.490 | 0.490 |
+
+Every other row read the same figure in runs K, L and M. CI took 110.9, 45.6 and 47.0 minutes on
+8 cores and summed 660, 206 and 215.5 minutes of ngspice user CPU in its spec runs, against a
+budget of 45 and 200 that runs L and M miss by a few percent (signoff/pending, ci-time). `make
+mod` runs the modulator at tt alone, about 39 minutes of user CPU (run M: 32.9 in the three
+top-level runs, 2.4 in the cells' run and 3.3 in the block runs, with the model's own runs in
+Icarus after them).
+
+The runs:
+
+- **M**: `bash .ci/run` in a fresh clone with an empty HOME, commit 29cd570, 2026-12-25:
+  `signoff run signoff/int1.toml` (SIGNOFF OPEN: drc, lvs, pex and the layout fault passed,
+  ugf1_drawn listed in signoff/pending) and `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 32
+  of 32 spec items and the four planted faults passed), 2817 s in all, with the sequencer's flops
+  co-simulated in mod and wake (runs/ci_times.md).
+- **L**: the same on commit f2f0908, whose co-simulated decks still held the start-up steps, 2739 s
+  (runs/ci_times.md; its records against run M's in runs/cosim_compare.md).
+- **V**: the mod and wake decks with the sequencer's cells (at fd9bd5a) against the co-simulated
+  ones (at 625a284), every judged decision at every corner, on one drawing of int1 made before the
+  tie-break of R19 (runs/cosim_compare.md).
 - **K**: `bash .ci/run` in a fresh clone with an empty HOME, commit 97c83ee, 2026-12-24:
   `signoff run signoff/int1.toml` (SIGNOFF OPEN: drc, lvs, pex and the layout fault passed,
   ugf1_drawn listed in signoff/pending) and `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 32
@@ -54,51 +125,17 @@ from .noise. Runs:
 - **G** and **T**: the CI run on commit d002c8f and `make linearity` on commit 3ae736b, which earlier
   records in runs/ cite; run T's report is runs/linearity_tt.md as of commit 97c83ee.
 
-| row | limit | tt | ss_cold | ff_hot | source | run |
-|---|---|---|---|---|---|---|
-| sndr, -6 dBFS sine of the corner's own full scale, 20 kHz band | at least 78 dB | 80.61 | 80.94 | 79.61 | model, extracted int1, noise estimated from .noise | K |
-| sndr_stretch (stretch) | at least 84 dB | 80.61 | 80.94 | 79.61 | model, unmet (signoff/pending) | K |
-| the same record with the model's noise sources off (sqnr_db) | | 84.23 | 83.77 | 82.39 | model | K |
-| agreement, model with its noise off against transistors at -0.4, 0, +0.4 V | at most 0.5 % FS | 0.158 | 0.158 | 0.242 | model and extracted int1 | K |
-| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.07 | | | extracted int1 | K |
-| function, the same at every corner | at most 10 % FS | 0.07 | 1.36 | 0.48 | extracted int1 | K |
-| mid_scale, 0 V against the line through -0.4 and +0.4 V | at most 0.25 % FS | 0.018 | 0.012 | 0.006 | extracted int1 | K |
-| idd, converting supply current | at most 1.3 mA | 0.490 | | | extracted int1 | K |
-| ugf1, int1 loop-gain crossover | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1 | K |
-| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1, open (bias not drawn) | K |
-| pm1, int1 phase margin | at least 45 deg | 58.3 | 65.7 | 52.1 | extracted int1 | K |
-| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 67.8 | 53.7 | extracted int1 | K |
-| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | K |
-| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | K |
-| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.39 | 1.27 | 1.45 | schematic | K |
-| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | K |
-| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.28 | | extracted int1 | K |
-| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | K |
-| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.012 | 0.012 | 0.036 | extracted int1 | K |
-| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.05 | 2.10 | extracted int1 | K |
-| pd_current, power-down current, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 uA | | | 3.83 | extracted int1 | K |
-| pd_input_current, through inp and inn in power-down, the same inputs | at most 0.1 uA | | | 0.00013 | extracted int1 | K |
-| pd_stretch (stretch) | at most 2 uA | | | 3.83 | extracted int1, unmet (signoff/pending) | K |
-| dip_bias_ok_return, vdd's return to bias_ok after dips to 0.6 and 1.2 V with en high | at most 5 us | 0.19 | 0.63 | 0.016 | schematic | K |
-| dip_bias_ok_failures, dips after which bias_ok held or did not return | at most 0 | 0 | 0 | 0 | schematic | K |
-| seq_bench, failures of the sequencer's bench around the model, bias_ok dropped while converting among them | at most 0 | 0 | | | RTL and model | K |
-| seq_reset, outputs unknown after reset in Icarus | at most 0 | 0 | | | RTL | K |
-| flow_violations, routing, antenna, slew, cap and fanout | at most 0 | 0 | | | routed sequencer | K |
-| flow_slack_slow, worst setup and hold at ss_n40C_1v60, 5 % derate | at least 0 ns | 0.714 | | | routed sequencer | K |
-| flow_slack_fast, worst setup and hold at ff_100C_1v95, 5 % derate | at least 0 ns | 0.228 | | | routed sequencer | K |
-| int1's input noise, 100 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 17.19 | 15.71 | 18.77 | extracted int1 | K |
-
 The model's row values are one noise seed and one start on 65536 clocks. With ideal blocks the
 model gives 84.8 dB of SQNR at -6 dBFS, against 85.0 dB for the difference-equation loop over 16
 starts (run I1), so the model's own stepping adds no measurable error, and the stretch of 84 dB
 stays out of reach of this loop. The transistor loop's DC transfer (run T2) has an even-order term
 of 4.4 standard errors of its window, which would give -76.0 dBc of HD2 at -6 dBFS and about 75 dB
 of SNDR at tt if a sine follows it; the model has no such term, its source is not found, and it
-stands open in signoff/pending (linearity-hd2). Run K also met the rows of our own: cmp_resolve 9.34 ns worst
+stands open in signoff/pending (linearity-hd2). Runs K and M also met the rows of our own (the figures here are run K's, and run M read the same ones to the digits given): cmp_resolve 9.34 ns worst
 (ss_cold), cmp_edge_spread 0.7 ps, ready_count 92, rst_int_in_pd, cmp_clock_in_pd, vcm_in_pd,
 mid_scale, pd_input_current, the dip rows and seq_start_states (no start count of the sequencer's
 counter with en tied high releases the integrators early). The pd bench reads 3.830 uA at each of
--0.8, 0 and +0.8 V, 3.830 from vdd and 0.13 nA through inp and inn. The planted faults were caught:
+-0.8, 0 and +0.8 V, 3.830 from vdd and 0.13 nA through inp and inn. The planted faults were caught in runs K and M (run K's figures):
 the Miller capacitor unit (pm1 falls to -4.0 deg), DAC1's gate-filter bypass held on (sndr falls to
 66.2 to 68.8 dB), ready one count early (seq_bench, 9 failures), the start-up kicking in power-down
 (pd_current 58.9 uA) and, in int1's own sign-off, an open capacitor unit (LVS). The corner
@@ -130,7 +167,8 @@ tie cell, none of which the transistor benches simulate.
 On a fresh machine with the tools below installed, from the repository's root:
 
 ```
-make mod        # the modulator at typical on -0.4, 0 and +0.4 V, printing the densities
+make mod        # the modulator at typical on -0.4, 0 and +0.4 V, printing the densities and a
+                # progress line a minute; its ngspice runs go one at a time (39 min of CPU, run M)
 make check      # builds the sequencer and the layout, and passes the tests (what .ci/run calls)
 make layout     # draws the first integrator into build/int1.gds
 make plot       # redraws doc/int1_layout.png from it
@@ -170,7 +208,7 @@ which CI does not use.
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: bias, ota1, ota2, dac1, dac2, cmp, int1, int2 and the top baudwake |
 | layout/ | the klayout.db script that draws int1, and its plot |
-| rtl/ | the sequencer, synthesized by `make` to sky130_fd_sc_hd cells in build/seq.spice |
+| rtl/ | the sequencer, synthesized by `make` to sky130_fd_sc_hd cells in build/seq.spice, and split by scripts/seq_cosim.py into build/seq_cosim.spice (flops in Icarus) and build/seq_split.spice |
 | model/ | the real-number SystemVerilog model of the macro and the testbench that its benches run |
 | flow/ | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
 | benches/ | ngspice decks, command benches and the sequencer's SystemVerilog testbenches, one a bench |
@@ -179,4 +217,4 @@ which CI does not use.
 | tests/ | tests of the analysis and plot code, tests/faults/ for planted faults |
 | doc/ | the datasheet with its plots, design notes and the design review |
 | runs/ | recorded design runs and CI timings |
-| scripts/ | the sequencer's synthesis and flow scripts, the corner crossings, the datasheet's plots |
+| scripts/ | the sequencer's synthesis, co-simulation split and flow scripts, the corner crossings, the cells-against-co-simulation comparison, the datasheet's plots |

@@ -445,3 +445,42 @@ power-down switch, is the part that stands between it and 2 uA.
   in that tree. The planted bias fault reads 67.7 uA, so it fails either way. With int1's input cut
   merged, the pd bench at 5796b72 reads 3.830 uA at ff_hot at each of -0.8, 0 and +0.8 V, 0.13 nA
   of it through inp and inn.
+
+## Co-simulated sequencer
+
+The long top-level transients (mod, wake, linearity) run the sequencer's flops and logic in Icarus
+through ngspice's d_cosim, from the synthesized netlist with the kit's functional cell models. The
+en drivers and the three clock gates stay transistor cells, so clk_cmp keeps its delay from clk and
+its edge. scripts/seq_cosim.py writes seq_cosim, the Verilog of the co-simulated cells, the macro on
+seq_cosim (baudwake_cosim) and seq_split, the whole cell netlist with the co-simulated cells on
+their own supply pin, from which mod reads their converting current. pd, pd_parts, dip, bias_dead
+and seq_check keep the whole cell netlist.
+
+- **The co-simulated outputs never moved.** The first deck held every output of d_cosim at 0.
+  Compiled without a root, the kit's library file leaves every unused cell as a top module beside
+  seq_logic, and ngspice's Icarus shim read the ports of the wrong one. iverilog now gets
+  `-s seq_logic`.
+- **Vector bits in reverse.** With the ports declared `[4:0]`, en_sync rose 0.37 ns after the start,
+  which was rst_int's value. ngspice maps the first node of an instance's list to the vector's most
+  significant bit, so the vectors are declared `[0:N-1]` and the nodes follow the same order. A test
+  in make check wires the kept cells back around seq_logic in Icarus and compares it with the whole
+  synthesized netlist over 6000 random steps of en, bias_ok and q (0 mismatches; swapping two
+  outputs gives 2066).
+- **trtol cut to 1.** With any XSPICE device ngspice cuts trtol from 7 to 1 for the whole circuit,
+  so the first co-simulated mod run at tt took 716 s of user CPU where the same run with trtol at 7
+  took 561 s (vin = -0.4 V, both beside about twelve other runs), and its time steps differed from
+  the cell deck's. The decks now `set xtrtol=7`, which keeps the cell decks' step control.
+- **No transient time in the log.** signoff's .spiceinit sets norefvalue, and an unset in the deck's
+  .control does not bring the progress lines back, so mod's progress lines give each run's user CPU
+  so far, read from /proc, rather than its simulated time.
+- **CI over its budget by a little.** The first CI run with the co-simulated decks (run L, on
+  f2f0908) took 45.6 minutes on 8 cores and summed 206 minutes of ngspice user CPU in its spec
+  runs, against 45 and 200. mod at tt set the wall time, its three inputs, its cells' run and its
+  block runs one after another. The co-simulated decks kept the cell decks' start-up steps, 0.5 ns
+  over 1.2 to 2.6 us, which guard the cell flops' clears as bias_ok rises and serve nothing once
+  those flops run in Icarus; they took about 12 % of a top-level run's time points. The cells'
+  current run took the top-level decks' edge steps, whose window from 4 to 12.4 ns serves the
+  comparator, which that deck lacks. Both decks now go without them: the cells' run reads the same
+  0.994 uA at tt in 127 s of CPU against 267 s. Run M, with both changes and no other simulation on
+  the machine, still took 47.0 minutes and 215.5 minutes, because the same decks took up to 20 %
+  more CPU a run than in run L, so the budget stays open (signoff/pending, ci-time).

@@ -282,3 +282,192 @@ mod 50 minutes).
 | wake/ff_hot | 93.19 | 67.13 |
 | wake/ss_cold | 96.63 | 69.49 |
 | wake/tt | 94.19 | 67.50 |
+
+## Run L: `.ci/run` in a fresh clone with an empty HOME, commit f2f0908, 2026-12-25, 8 cores
+
+The first CI run with the sequencer co-simulated in mod and wake. int1 SIGNOFF OPEN (ugf1_drawn
+listed) and baudwake SIGNOFF PASS: 32 of 32 spec items and the four planted faults (333 s), 2739 s
+(45.6 min) in all. The three cell-deck wake runs of run V and its co-simulated run with a changed output delay ran
+at nice 19 beside it throughout. The table is the output of `python3 scripts/bench_times.py
+build/signoff/baudwake/spec --total 2739` in the clone, run again after bdd076f, which times a
+run's linked files by their links (before it, the co-simulated runs' wall times started at the
+build's compiled sequencer).
+
+| bench | ngspice runs | longest run (min) | summed run time (min) | longest user CPU (min) | summed user CPU (min) | runs with CPU unread |
+|---|---|---|---|---|---|---|
+| bias | 3 | 6.4 | 6.9 | 6.3 | 6.8 | 0 |
+| cmp | 3 | 0.9 | 2.6 | 0.9 | 2.5 | 0 |
+| int1_ac | 3 | 0.7 | 1.9 | 0.7 | 1.9 | 0 |
+| int2_ac | 3 | 0.4 | 1.2 | 0.4 | 1.1 | 0 |
+| mod | 30 | 12.2 | 114.2 | 12.1 | 112.7 | 0 |
+| model | 18 | 1.9 | 9.1 | 1.9 | 8.9 | 0 |
+| offset | 60 | 0.1 | 3.3 | 0.1 | 3.1 | 0 |
+| pd | 1 | 4.7 | 4.7 | 4.5 | 4.5 | 0 |
+| seq_check | 3 | 3.8 | 11.0 | 3.8 | 10.9 | 0 |
+| wake | 3 | 18.1 | 52.7 | 17.8 | 51.8 | 0 |
+| whole CI run | | 45.6 | | | | |
+
+Summed ngspice user CPU: 204.2 min in baudwake's spec runs and 2.0 min in int1's (206.2 min), and
+13.3 min in the planted faults' runs (pd 4.9, model 6.1, int1_ac 2.3).
+
+## Run M: `.ci/run` in a fresh clone with an empty HOME, commit 29cd570, 2026-12-25, 8 cores
+
+The co-simulated decks without the start-up steps, and the cells' run stepped over the flops'
+edges only. int1 SIGNOFF OPEN (ugf1_drawn listed) and baudwake SIGNOFF PASS: 32 of 32 spec items
+and the four planted faults (380 s), 2817 s (47.0 min) in all, with no other simulation on the
+machine. Tables from `python3 scripts/bench_times.py build/signoff/baudwake/spec --total 2817
+--runs` at bdd076f on the clone's folder.
+
+| bench | ngspice runs | longest run (min) | summed run time (min) | longest user CPU (min) | summed user CPU (min) | runs with CPU unread |
+|---|---|---|---|---|---|---|
+| bias | 3 | 9.0 | 9.6 | 9.0 | 9.5 | 0 |
+| cmp | 3 | 0.9 | 2.6 | 0.8 | 2.5 | 0 |
+| int1_ac | 3 | 0.8 | 2.3 | 0.8 | 2.2 | 0 |
+| int2_ac | 3 | 0.5 | 1.4 | 0.5 | 1.3 | 0 |
+| mod | 30 | 12.1 | 113.2 | 12.0 | 112.1 | 0 |
+| model | 18 | 2.2 | 11.2 | 2.2 | 11.0 | 0 |
+| offset | 60 | 0.1 | 3.9 | 0.1 | 3.7 | 0 |
+| pd | 1 | 5.4 | 5.4 | 5.4 | 5.4 | 0 |
+| seq_check | 3 | 3.8 | 10.9 | 3.7 | 10.9 | 0 |
+| wake | 3 | 19.5 | 55.3 | 19.3 | 54.7 | 0 |
+| whole CI run | | 47.0 | | | | |
+
+Summed ngspice user CPU: 213.3 min in baudwake's spec runs and 2.2 min in int1's (215.5 min), and
+15.8 min in the planted faults' runs (pd 5.6, model 7.3, int1_ac 2.9). Against run K (660 min in
+the spec runs, 110.9 min of wall time) that is 3.1 times less CPU and 2.4 times less wall time.
+
+Both runs miss the budget of 45 minutes and 200 minutes by a few percent (signoff/pending, ci-time).
+The one top-level run whose time points were counted (mod at tt, vin = -0.4 V) has 10 % fewer in
+run M than in run L and still took 21 % more CPU (658 s on 106726 points against 542 s on 119030), and bias at ff_hot, which moves from run to run
+(runs/bias_dip.md), took 9.0 min against 6.3. mod at one corner sets the wall time: its three
+top-level runs, its cells' run and its block runs go one after another, 37 to 39 minutes of CPU.
+
+| run | wall (min) | user CPU (min) |
+|---|---|---|
+| bias/ff_hot | 9.00 | 8.97 |
+| bias/ss_cold | 0.32 | 0.31 |
+| bias/tt | 0.27 | 0.27 |
+| cmp/ff_hot | 0.84 | 0.84 |
+| cmp/ss_cold | 0.84 | 0.83 |
+| cmp/tt | 0.90 | 0.85 |
+| int1_ac/ff_hot | 0.79 | 0.77 |
+| int1_ac/ss_cold | 0.70 | 0.69 |
+| int1_ac/tt | 0.80 | 0.79 |
+| int2_ac/ff_hot | 0.46 | 0.45 |
+| int2_ac/ss_cold | 0.48 | 0.48 |
+| int2_ac/tt | 0.44 | 0.42 |
+| mod/ff_hot/cells | 2.19 | 2.18 |
+| mod/ff_hot/model/blocks/cmp | 1.11 | 1.10 |
+| mod/ff_hot/model/blocks/loop | 1.63 | 1.62 |
+| mod/ff_hot/model/blocks/noise1 | 0.05 | 0.04 |
+| mod/ff_hot/model/blocks/noise2 | 0.04 | 0.03 |
+| mod/ff_hot/model/blocks/tau | 0.05 | 0.05 |
+| mod/ff_hot/model/blocks/wake | 0.12 | 0.12 |
+| mod/ff_hot/vin_m0p4 | 9.96 | 9.87 |
+| mod/ff_hot/vin_p0p0 | 9.72 | 9.60 |
+| mod/ff_hot/vin_p0p4 | 12.11 | 12.00 |
+| mod/ss_cold/cells | 2.52 | 2.51 |
+| mod/ss_cold/model/blocks/cmp | 1.13 | 1.13 |
+| mod/ss_cold/model/blocks/loop | 2.30 | 2.28 |
+| mod/ss_cold/model/blocks/noise1 | 0.04 | 0.03 |
+| mod/ss_cold/model/blocks/noise2 | 0.07 | 0.06 |
+| mod/ss_cold/model/blocks/tau | 0.07 | 0.07 |
+| mod/ss_cold/model/blocks/wake | 0.19 | 0.19 |
+| mod/ss_cold/vin_m0p4 | 10.11 | 10.01 |
+| mod/ss_cold/vin_p0p0 | 9.58 | 9.44 |
+| mod/ss_cold/vin_p0p4 | 11.25 | 11.14 |
+| mod/tt/cells | 2.39 | 2.38 |
+| mod/tt/model/blocks/cmp | 1.10 | 1.10 |
+| mod/tt/model/blocks/loop | 1.88 | 1.87 |
+| mod/tt/model/blocks/noise1 | 0.05 | 0.04 |
+| mod/tt/model/blocks/noise2 | 0.10 | 0.09 |
+| mod/tt/model/blocks/tau | 0.07 | 0.06 |
+| mod/tt/model/blocks/wake | 0.15 | 0.15 |
+| mod/tt/vin_m0p4 | 11.10 | 10.96 |
+| mod/tt/vin_p0p0 | 10.64 | 10.50 |
+| mod/tt/vin_p0p4 | 11.55 | 11.43 |
+| model/ff_hot/blocks/cmp | 1.20 | 1.19 |
+| model/ff_hot/blocks/loop | 1.64 | 1.61 |
+| model/ff_hot/blocks/noise1 | 0.05 | 0.05 |
+| model/ff_hot/blocks/noise2 | 0.04 | 0.04 |
+| model/ff_hot/blocks/tau | 0.05 | 0.05 |
+| model/ff_hot/blocks/wake | 0.14 | 0.14 |
+| model/ss_cold/blocks/cmp | 1.66 | 1.64 |
+| model/ss_cold/blocks/loop | 2.23 | 2.19 |
+| model/ss_cold/blocks/noise1 | 0.06 | 0.05 |
+| model/ss_cold/blocks/noise2 | 0.08 | 0.08 |
+| model/ss_cold/blocks/tau | 0.08 | 0.08 |
+| model/ss_cold/blocks/wake | 0.19 | 0.19 |
+| model/tt/blocks/cmp | 1.50 | 1.48 |
+| model/tt/blocks/loop | 1.93 | 1.90 |
+| model/tt/blocks/noise1 | 0.05 | 0.05 |
+| model/tt/blocks/noise2 | 0.12 | 0.12 |
+| model/tt/blocks/tau | 0.06 | 0.06 |
+| model/tt/blocks/wake | 0.15 | 0.15 |
+| offset/ss_cold_temp_-40_sample_1 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_10 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_11 | 0.07 | 0.07 |
+| offset/ss_cold_temp_-40_sample_12 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_13 | 0.08 | 0.08 |
+| offset/ss_cold_temp_-40_sample_14 | 0.07 | 0.07 |
+| offset/ss_cold_temp_-40_sample_15 | 0.06 | 0.06 |
+| offset/ss_cold_temp_-40_sample_16 | 0.06 | 0.06 |
+| offset/ss_cold_temp_-40_sample_17 | 0.07 | 0.07 |
+| offset/ss_cold_temp_-40_sample_18 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_19 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_2 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_20 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_21 | 0.08 | 0.08 |
+| offset/ss_cold_temp_-40_sample_22 | 0.08 | 0.08 |
+| offset/ss_cold_temp_-40_sample_23 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_24 | 0.07 | 0.07 |
+| offset/ss_cold_temp_-40_sample_25 | 0.06 | 0.06 |
+| offset/ss_cold_temp_-40_sample_26 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_27 | 0.07 | 0.07 |
+| offset/ss_cold_temp_-40_sample_28 | 0.09 | 0.09 |
+| offset/ss_cold_temp_-40_sample_29 | 0.09 | 0.09 |
+| offset/ss_cold_temp_-40_sample_3 | 0.10 | 0.09 |
+| offset/ss_cold_temp_-40_sample_30 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_4 | 0.10 | 0.09 |
+| offset/ss_cold_temp_-40_sample_5 | 0.10 | 0.10 |
+| offset/ss_cold_temp_-40_sample_6 | 0.08 | 0.08 |
+| offset/ss_cold_temp_-40_sample_7 | 0.09 | 0.08 |
+| offset/ss_cold_temp_-40_sample_8 | 0.10 | 0.10 |
+| offset/ss_cold_temp_-40_sample_9 | 0.08 | 0.07 |
+| offset/ss_cold_temp_125_sample_1 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_10 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_11 | 0.06 | 0.06 |
+| offset/ss_cold_temp_125_sample_12 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_13 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_14 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_15 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_16 | 0.06 | 0.06 |
+| offset/ss_cold_temp_125_sample_17 | 0.07 | 0.07 |
+| offset/ss_cold_temp_125_sample_18 | 0.06 | 0.06 |
+| offset/ss_cold_temp_125_sample_19 | 0.06 | 0.05 |
+| offset/ss_cold_temp_125_sample_2 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_20 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_21 | 0.07 | 0.06 |
+| offset/ss_cold_temp_125_sample_22 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_23 | 0.06 | 0.05 |
+| offset/ss_cold_temp_125_sample_24 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_25 | 0.06 | 0.06 |
+| offset/ss_cold_temp_125_sample_26 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_27 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_28 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_29 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_3 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_30 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_4 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_5 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_6 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_7 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_8 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_9 | 0.05 | 0.05 |
+| pd/ff_hot | 5.41 | 5.38 |
+| seq_check/ff_hot | 3.43 | 3.42 |
+| seq_check/ss_cold | 3.78 | 3.73 |
+| seq_check/tt | 3.72 | 3.70 |
+| wake/ff_hot | 18.63 | 18.43 |
+| wake/ss_cold | 19.55 | 19.33 |
+| wake/tt | 17.13 | 16.94 |
