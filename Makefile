@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise dac1_hold crossings model_ideal flow datasheet linearity model_crossing cpu_top dip signoff clean
+.PHONY: all build check layout plot mod sine noise dac1_hold crossings model_ideal flow datasheet linearity model_crossing cpu_top dip signoff clean
 
 all: build
 
@@ -88,6 +88,12 @@ linearity: build
 # A supply dip to 0.6 V with en high at the top level, at ss_cold (runs/dip_ss_cold.txt, read in runs/dip_ss_cold.md)
 benches/dip_steps.spice: scripts/start_steps.py
 	python3 scripts/start_steps.py return $@
+
+# The whole modulator on transistors with a -6 dBFS sine at tt, beside the model (runs/sine_tt.md).
+# One ngspice run of several hours; not part of CI.
+SINE_OUT := build/sine_tt
+sine: build
+	sh scripts/progress.sh $(SINE_OUT)/spec/sine/tt/progress.txt signoff sim $(CONFIG) sine --corner tt --out $(SINE_OUT)
 
 dip: build benches/dip_steps.spice
 	mkdir -p runs

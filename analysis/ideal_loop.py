@@ -45,3 +45,24 @@ def window_density(level, skip, count=DENSITY_CLOCKS, **options):
     """Triangular-weighted density of `count` bits that follow `skip` decisions."""
     bits = loop_bits(level, skip + count, **options)
     return density(bits[skip:], count)
+
+
+def sine_bits(amplitude, tone_hz, count, clock_hz, phase_clocks=0.0, **options):
+    """Bits of the loop on a sine of `amplitude` in full-scale units, read at the middle of each clock.
+
+    `phase_clocks` is the time of the first decision from the sine's zero, in clocks.
+    """
+    if not 0.0 < amplitude <= 1.0:
+        raise RecordError(f"amplitude {amplitude} must lie in (0, 1] of full scale")
+    if not 0.0 < tone_hz < clock_hz / 2:
+        raise RecordError(f"tone {tone_hz} Hz must lie between 0 and half the clock")
+    times = (phase_clocks + np.arange(count) + 0.5) / clock_hz
+    levels = amplitude * np.sin(2 * np.pi * tone_hz * times)
+    k2 = options.get("k2", K2)
+    first, second = 0.0, 0.0
+    bits = np.empty(count, dtype=int)
+    for index, level in enumerate(levels):
+        bit = 1 if second >= 0.0 else 0
+        bits[index] = bit
+        first, second = step(first, second, level, 2.0 * bit - 1.0, k2)
+    return bits

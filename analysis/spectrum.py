@@ -39,6 +39,7 @@ class Result:
     snr_db: float
     harmonic_dbc: float  # largest in-band harmonic against the tone
     harmonic_order: int
+    orders_dbc: dict  # each in-band harmonic's order against its power in dBc
     tone_hz: float
     tone_bin: int
     signal_dbfs: float  # tone against a full-scale sine of amplitude 1
@@ -159,6 +160,8 @@ def analyse(signal, tone_hz=None):
                       snr_db=float(10 * np.log10(signal_power / noise)),
                       harmonic_dbc=float(10 * np.log10(harmonics[largest] / signal_power)),
                       harmonic_order=orders[largest],
+                      orders_dbc={order: float(10 * np.log10(value / signal_power))
+                                  for order, value in zip(orders, harmonics)},
                       tone_hz=tone_bin * CLOCK_HZ / count,
                       tone_bin=tone_bin,
                       signal_dbfs=float(10 * np.log10(signal_power / 0.5)),

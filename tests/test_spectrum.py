@@ -216,3 +216,14 @@ def test_a_bad_tone_frequency_fails(tone_hz):
 
 def test_spectrum_error_is_a_record_error():
     assert issubclass(SpectrumError, RecordError)
+
+
+def test_each_harmonic_order_is_reported():
+    count = 8192
+    tone = tone_frequency(count)
+    time = np.arange(count) / 5.12e6
+    signal = 0.5 * np.sin(2 * np.pi * tone * time) + 0.5e-4 * np.sin(2 * np.pi * 2 * tone * time) \
+        + 0.5e-3 * np.sin(2 * np.pi * 3 * tone * time)
+    result = analyse(signal, tone_hz=tone)
+    assert result.orders_dbc[2] == pytest.approx(-80, abs=0.05)
+    assert result.orders_dbc[3] == pytest.approx(-60, abs=0.05)
