@@ -23,6 +23,8 @@ LEVELS_V = tuple(round(0.175 * k, 3) for k in range(-4, 5))
 # another count, up to one run a level, on a machine with the cores for it.
 MAX_RUNS = 3
 SINE_DBFS = -6.0
+# A fitted c2 or c3 is read as a measured harmonic above this many standard errors, and bounds one below.
+RESOLVED_SIGMAS = 3
 
 # The transistor sequence: 30 decisions between the first comparator clock and ready
 IDEAL_SKIP = 30
@@ -181,7 +183,6 @@ def write_report(path, figures, results, source):
     hd2, hd3 = figures["harmonics"]
     ideal_hd2, ideal_hd3 = figures["ideal_harmonics"]
     c3 = figures["cubic"][3]
-    resolved = abs(c3) > 2 * figures["sigma_c3"]
     lines = [
         "# DC linearity of the transistor loop at tt", "",
         f"{source}", "",
@@ -218,7 +219,7 @@ def write_report(path, figures, results, source):
         f"Density errors of that rms at these nine levels give c2 and c3 standard errors of "
         f"{figures['sigma_c2']:.5f} and {figures['sigma_c3']:.5f}, which are a second harmonic of "
         f"{figures['floor_hd2']:.1f} dBc and a third of {figures['floor_dbc']:.1f} dBc at -6 dBFS. That is the floor "
-        "of this measurement, and a coefficient under twice its standard error is not read as a harmonic. "
+        f"of this measurement, and a coefficient under {RESOLVED_SIGMAS} times its standard error is not read as a harmonic. "
         f"The transistor densities leave {100 * figures['residual_rms']:.4f} % FS rms about their cubic (five "
         "degrees of freedom), within the window's own rms error.", "",
     ]
@@ -226,21 +227,19 @@ def write_report(path, figures, results, source):
     ratio2, ratio3 = abs(c2) / figures["sigma_c2"], abs(c3) / figures["sigma_c3"]
     lines.append(f"c1 is the full-scale error, which the dc error row covers. c2 is {ratio2:.1f} and c3 {ratio3:.1f} "
                  "standard errors from zero.")
-    if ratio2 > 3:
-        lines.append(f"The transistors' c2 of {c2:+.5f} is more than three times its standard error, so the second "
-                     f"harmonic it implies, {hd2:.1f} dBc at -6 dBFS, is a measured figure of the DC transfer.")
-    elif ratio2 > 2:
-        lines.append(f"The second harmonic that c2 implies, {hd2:.1f} dBc at -6 dBFS, is at the edge of what the "
-                     "window resolves.")
-    else:
-        lines.append(f"This run does not resolve a second harmonic; c2 gives {hd2:.1f} dBc, under its floor.")
-    if resolved:
-        lines.append(f"The transistors' c3 of {c3:+.5f} is above twice the floor, so the third harmonic it implies, "
-                     f"{hd3:.1f} dBc at -6 dBFS, is a measured figure.")
-    else:
-        lines.append(f"The transistors' c3 of {c3:+.5f} is under twice the floor ({2 * figures['sigma_c3']:.5f}), so "
-                     f"this run does not resolve a third harmonic. It bounds it: HD3 at -6 dBFS lies under about "
-                     f"{harmonics_dbc(np.array([0, 1, 0, abs(c3) + 2 * figures['sigma_c3']]), 0.5)[1]:.1f} dBc.")
+    for order, value, ratio, sigma, harmonic in ((2, c2, ratio2, figures["sigma_c2"], hd2),
+                                                 (3, c3, ratio3, figures["sigma_c3"], hd3)):
+        if ratio > RESOLVED_SIGMAS:
+            lines.append(f"The transistors' c{order} of {value:+.5f} is more than {RESOLVED_SIGMAS} times its standard "
+                         f"error, so the harmonic it implies, {harmonic:.1f} dBc at -6 dBFS, is a measured figure.")
+        else:
+            coefficients = np.zeros(4)
+            coefficients[1] = 1.0
+            coefficients[order] = abs(value) + RESOLVED_SIGMAS * sigma
+            bound = harmonics_dbc(coefficients, 0.5)[order - 2]
+            lines.append(f"The transistors' c{order} of {value:+.5f} is under {RESOLVED_SIGMAS} times its standard "
+                         f"error, so this run does not resolve that harmonic. It bounds it: under about "
+                         f"{bound:.1f} dBc at -6 dBFS.")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
