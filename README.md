@@ -91,6 +91,10 @@ Icarus after them).
 
 The runs:
 
+- **P**: `bash .ci/run` in a fresh clone with an empty HOME, commit d372534, 2026-12-25: int1
+  SIGNOFF OPEN (ugf1_drawn listed) and baudwake SIGNOFF PASS (32 of 32 spec items and the four
+  planted faults), 3651 s on a machine shared with other simulations, every figure of the table as
+  in run M (runs/ci_times.md).
 - **M**: `bash .ci/run` in a fresh clone with an empty HOME, commit 29cd570, 2026-12-25:
   `signoff run signoff/int1.toml` (SIGNOFF OPEN: drc, lvs, pex and the layout fault passed,
   ugf1_drawn listed in signoff/pending) and `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 32

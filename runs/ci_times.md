@@ -471,3 +471,164 @@ top-level runs, its cells' run and its block runs go one after another, 37 to 39
 | wake/ff_hot | 18.63 | 18.43 |
 | wake/ss_cold | 19.55 | 19.33 |
 | wake/tt | 17.13 | 16.94 |
+
+## Run P: `.ci/run` in a fresh clone with an empty HOME, commit d372534, 2026-12-25, 8 cores
+
+The first CI run on a commit of main that holds the co-simulated sequencer (4d8e7ba) and the
+transistor sine bench, which no row reads (a0cd39a). int1 SIGNOFF OPEN (ugf1_drawn listed) and
+baudwake SIGNOFF PASS: 32 of 32 spec items and the four planted faults (397 s), 3651 s (60.9 min) in
+all. The machine was shared throughout: up to three other ngspice runs of work in progress ran
+beside it, each in its own scheduling group, so nice did not hold them back, and from its 24th
+minute the transistor sine run at tt took one core at normal priority. The wall times are for that
+load; the user CPU is the figure to compare with run M. Tables from `python3 scripts/bench_times.py
+build/signoff/baudwake/spec --total 3651 --runs` on the clone's folder.
+
+| bench | ngspice runs | longest run (min) | summed run time (min) | longest user CPU (min) | summed user CPU (min) | runs with CPU unread |
+|---|---|---|---|---|---|---|
+| bias | 3 | 14.6 | 15.9 | 8.2 | 8.8 | 0 |
+| cmp | 3 | 1.8 | 5.2 | 0.9 | 2.5 | 0 |
+| int1_ac | 3 | 0.9 | 2.2 | 0.7 | 1.9 | 0 |
+| int2_ac | 3 | 0.7 | 1.5 | 0.4 | 1.1 | 0 |
+| mod | 30 | 19.0 | 157.1 | 10.6 | 107.9 | 0 |
+| model | 18 | 3.1 | 14.4 | 2.1 | 9.3 | 0 |
+| offset | 60 | 0.2 | 5.9 | 0.1 | 3.2 | 0 |
+| pd | 1 | 9.3 | 9.3 | 5.0 | 5.0 | 0 |
+| seq_check | 3 | 6.7 | 18.8 | 3.6 | 10.1 | 0 |
+| wake | 3 | 31.7 | 93.3 | 17.9 | 52.9 | 0 |
+| whole CI run | | 60.9 | | | | |
+
+| run | wall (min) | user CPU (min) |
+|---|---|---|
+| bias/ff_hot | 14.63 | 8.17 |
+| bias/ss_cold | 0.68 | 0.35 |
+| bias/tt | 0.57 | 0.31 |
+| cmp/ff_hot | 1.69 | 0.81 |
+| cmp/ss_cold | 1.76 | 0.85 |
+| cmp/tt | 1.77 | 0.85 |
+| int1_ac/ff_hot | 0.86 | 0.69 |
+| int1_ac/ss_cold | 0.66 | 0.63 |
+| int1_ac/tt | 0.65 | 0.63 |
+| int2_ac/ff_hot | 0.66 | 0.37 |
+| int2_ac/ss_cold | 0.50 | 0.35 |
+| int2_ac/tt | 0.38 | 0.34 |
+| mod/ff_hot/cells | 2.69 | 2.65 |
+| mod/ff_hot/model/blocks/cmp | 0.98 | 0.97 |
+| mod/ff_hot/model/blocks/loop | 1.79 | 1.76 |
+| mod/ff_hot/model/blocks/noise1 | 0.05 | 0.04 |
+| mod/ff_hot/model/blocks/noise2 | 0.05 | 0.04 |
+| mod/ff_hot/model/blocks/tau | 0.03 | 0.03 |
+| mod/ff_hot/model/blocks/wake | 0.15 | 0.14 |
+| mod/ff_hot/vin_m0p4 | 16.92 | 9.82 |
+| mod/ff_hot/vin_p0p0 | 18.28 | 10.14 |
+| mod/ff_hot/vin_p0p4 | 10.82 | 9.72 |
+| mod/ss_cold/cells | 2.87 | 2.83 |
+| mod/ss_cold/model/blocks/cmp | 1.16 | 1.15 |
+| mod/ss_cold/model/blocks/loop | 2.35 | 2.31 |
+| mod/ss_cold/model/blocks/noise1 | 0.04 | 0.03 |
+| mod/ss_cold/model/blocks/noise2 | 0.06 | 0.05 |
+| mod/ss_cold/model/blocks/tau | 0.07 | 0.07 |
+| mod/ss_cold/model/blocks/wake | 0.14 | 0.13 |
+| mod/ss_cold/vin_m0p4 | 17.14 | 9.96 |
+| mod/ss_cold/vin_p0p0 | 18.11 | 10.19 |
+| mod/ss_cold/vin_p0p4 | 10.69 | 9.55 |
+| mod/tt/cells | 2.97 | 2.93 |
+| mod/tt/model/blocks/cmp | 1.24 | 1.23 |
+| mod/tt/model/blocks/loop | 2.04 | 2.01 |
+| mod/tt/model/blocks/noise1 | 0.04 | 0.03 |
+| mod/tt/model/blocks/noise2 | 0.11 | 0.11 |
+| mod/tt/model/blocks/tau | 0.05 | 0.05 |
+| mod/tt/model/blocks/wake | 0.15 | 0.15 |
+| mod/tt/vin_m0p4 | 16.73 | 9.75 |
+| mod/tt/vin_p0p0 | 19.00 | 10.60 |
+| mod/tt/vin_p0p4 | 10.39 | 9.44 |
+| model/ff_hot/blocks/cmp | 1.74 | 0.99 |
+| model/ff_hot/blocks/loop | 1.69 | 1.39 |
+| model/ff_hot/blocks/noise1 | 0.08 | 0.04 |
+| model/ff_hot/blocks/noise2 | 0.06 | 0.03 |
+| model/ff_hot/blocks/tau | 0.04 | 0.03 |
+| model/ff_hot/blocks/wake | 0.24 | 0.14 |
+| model/ss_cold/blocks/cmp | 1.82 | 1.01 |
+| model/ss_cold/blocks/loop | 3.13 | 2.13 |
+| model/ss_cold/blocks/noise1 | 0.09 | 0.04 |
+| model/ss_cold/blocks/noise2 | 0.15 | 0.07 |
+| model/ss_cold/blocks/tau | 0.13 | 0.07 |
+| model/ss_cold/blocks/wake | 0.23 | 0.15 |
+| model/tt/blocks/cmp | 1.90 | 1.01 |
+| model/tt/blocks/loop | 2.26 | 1.76 |
+| model/tt/blocks/noise1 | 0.07 | 0.04 |
+| model/tt/blocks/noise2 | 0.27 | 0.13 |
+| model/tt/blocks/tau | 0.12 | 0.06 |
+| model/tt/blocks/wake | 0.33 | 0.16 |
+| offset/ss_cold_temp_-40_sample_1 | 0.15 | 0.08 |
+| offset/ss_cold_temp_-40_sample_10 | 0.15 | 0.07 |
+| offset/ss_cold_temp_-40_sample_11 | 0.13 | 0.06 |
+| offset/ss_cold_temp_-40_sample_12 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_13 | 0.15 | 0.07 |
+| offset/ss_cold_temp_-40_sample_14 | 0.15 | 0.07 |
+| offset/ss_cold_temp_-40_sample_15 | 0.11 | 0.06 |
+| offset/ss_cold_temp_-40_sample_16 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_17 | 0.14 | 0.07 |
+| offset/ss_cold_temp_-40_sample_18 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_19 | 0.12 | 0.06 |
+| offset/ss_cold_temp_-40_sample_2 | 0.17 | 0.08 |
+| offset/ss_cold_temp_-40_sample_20 | 0.12 | 0.07 |
+| offset/ss_cold_temp_-40_sample_21 | 0.09 | 0.06 |
+| offset/ss_cold_temp_-40_sample_22 | 0.14 | 0.08 |
+| offset/ss_cold_temp_-40_sample_23 | 0.10 | 0.06 |
+| offset/ss_cold_temp_-40_sample_24 | 0.10 | 0.06 |
+| offset/ss_cold_temp_-40_sample_25 | 0.12 | 0.07 |
+| offset/ss_cold_temp_-40_sample_26 | 0.13 | 0.07 |
+| offset/ss_cold_temp_-40_sample_27 | 0.10 | 0.07 |
+| offset/ss_cold_temp_-40_sample_28 | 0.11 | 0.06 |
+| offset/ss_cold_temp_-40_sample_29 | 0.15 | 0.08 |
+| offset/ss_cold_temp_-40_sample_3 | 0.13 | 0.06 |
+| offset/ss_cold_temp_-40_sample_30 | 0.11 | 0.06 |
+| offset/ss_cold_temp_-40_sample_4 | 0.13 | 0.06 |
+| offset/ss_cold_temp_-40_sample_5 | 0.10 | 0.07 |
+| offset/ss_cold_temp_-40_sample_6 | 0.10 | 0.06 |
+| offset/ss_cold_temp_-40_sample_7 | 0.13 | 0.08 |
+| offset/ss_cold_temp_-40_sample_8 | 0.12 | 0.07 |
+| offset/ss_cold_temp_-40_sample_9 | 0.13 | 0.07 |
+| offset/ss_cold_temp_125_sample_1 | 0.06 | 0.04 |
+| offset/ss_cold_temp_125_sample_10 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_11 | 0.08 | 0.05 |
+| offset/ss_cold_temp_125_sample_12 | 0.05 | 0.03 |
+| offset/ss_cold_temp_125_sample_13 | 0.09 | 0.05 |
+| offset/ss_cold_temp_125_sample_14 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_15 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_16 | 0.08 | 0.05 |
+| offset/ss_cold_temp_125_sample_17 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_18 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_19 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_2 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_20 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_21 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_22 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_23 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_24 | 0.06 | 0.04 |
+| offset/ss_cold_temp_125_sample_25 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_26 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_27 | 0.09 | 0.04 |
+| offset/ss_cold_temp_125_sample_28 | 0.06 | 0.04 |
+| offset/ss_cold_temp_125_sample_29 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_3 | 0.08 | 0.04 |
+| offset/ss_cold_temp_125_sample_30 | 0.10 | 0.05 |
+| offset/ss_cold_temp_125_sample_4 | 0.06 | 0.04 |
+| offset/ss_cold_temp_125_sample_5 | 0.07 | 0.03 |
+| offset/ss_cold_temp_125_sample_6 | 0.07 | 0.04 |
+| offset/ss_cold_temp_125_sample_7 | 0.08 | 0.05 |
+| offset/ss_cold_temp_125_sample_8 | 0.06 | 0.04 |
+| offset/ss_cold_temp_125_sample_9 | 0.08 | 0.04 |
+| pd/ff_hot | 9.31 | 5.01 |
+| seq_check/ff_hot | 5.49 | 3.08 |
+| seq_check/ss_cold | 6.73 | 3.58 |
+| seq_check/tt | 6.55 | 3.47 |
+| wake/ff_hot | 30.41 | 17.26 |
+| wake/ss_cold | 31.28 | 17.73 |
+| wake/tt | 31.65 | 17.94 |
+
+Summed ngspice user CPU: 202.7 min in baudwake's spec runs and 1.9 min in int1's (204.6 min), and
+14.6 min read in the planted faults' runs (bias_kick_in_pd 5.9, dac1_bypass_on 6.1,
+ota1_miller_cap_unit 2.6), where one run of each is unread and seq_ready_early runs in Icarus. sndr,
+sqnr, agreement, function, mid_scale, wake_time, wake_settle and idd read the figures of run M at
+every corner.
