@@ -7,6 +7,14 @@ Vss vss 0 0
 Vclk clk_src 0 PULSE(0 {vdd} 20n 1n 1n 96.65625n 195.3125n)
 Rclk clk_src clk 50
 
+* POWER-DOWN
+* The comparator leaves power-down 10 ns before the first clock edge, so the first decisions read
+* come from a comparator just released.
+Vpd pd_src 0 PWL(0 {vdd} 9n {vdd} 10n 0)
+Vpdb pdb_src 0 PWL(0 0 9n 0 10n {vdd})
+Rpd pd_src pd 50
+Rpdb pdb_src pdb 50
+
 * INPUTS
 * Each new differential input arrives 20 ns after a rising clock edge, as it does
 * behind the DACs in the loop, and is decided at the next edge. Sequence in mV:
@@ -25,7 +33,7 @@ Vinn inn_src cm PWL(0n 25m 40n 25m 41n -0.5m 235.312n -0.5m 236.312n 0.5m 430.62
 Rinp inp_src inp 2k
 Rinn inn_src inn 2k
 
-XDUT vdd vss clk inp inn q qb cmp
+XDUT vdd vss clk inp inn q qb pd pdb cmp
 
 * DAC SWITCH LOADS
 Cwq q 0 50f

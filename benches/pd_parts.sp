@@ -15,7 +15,7 @@ Vsseq vdd vdd_seq 0
 Xbias vdd_bias 0 pd pdb ib1 ib2 idac1 idac2 vcm bias_ok bias
 Xint1 vdd_int1 0 pd pdb rst ib1 idac1 q qb vcm inp inn sum1p sum1n sum1p sum1n v1p v1n int1
 Xint2 vdd_int2 0 pd pdb rst ib2 idac2 q qb vcm v1p v1n sum2p sum2n sum2p sum2n v2p v2n int2
-Xcmp vdd_cmp 0 clk_cmp v2p v2n q qb cmp
+Xcmp vdd_cmp 0 clk_cmp v2p v2n q qb pd pdb cmp
 Xseq vdd_seq 0 clk en bias_ok q pd pdb rst clk_cmp dout ready seq
 Cw_sum1p sum1p 0 30f
 Cw_sum1n sum1n 0 30f

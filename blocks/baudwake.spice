@@ -10,7 +10,7 @@ Xint1 vdd vss pd pdb rst ib1 idac1 q qb vcm inp inn sum1p sum1n sum1p sum1n v1p 
 Xint2 vdd vss pd pdb rst ib2 idac2 q qb vcm v1p v1n sum2p sum2n sum2p sum2n v2p v2n int2
 
 * QUANTIZER AND SEQUENCER
-Xcmp vdd vss clk_cmp v2p v2n q qb cmp
+Xcmp vdd vss clk_cmp v2p v2n q qb pd pdb cmp
 Xseq vdd vss clk en bias_ok q pd pdb rst clk_cmp dout ready seq
 
 * ESTIMATED WIRE LOADS
