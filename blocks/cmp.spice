@@ -2,19 +2,17 @@
 
 * POWER-DOWN
 * Every device below the header sits on vdd, the switched rail, with its n-well, so in power-down
-* only the header leaks. vdd is clamped to vss there rather than left to float, so every node, the
-* dynamic register included, starts from vss at release. pdb is not used inside.
-XHD1 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W=200 in all, sized by the q edge's delay, not by leakage
+* only the header leaks. vdd is clamped to vss there rather than left to float, and clk, inp and inn
+* are at vss as well, so every inside node, the dynamic register included, is held at vss. pdb is
+* not used inside.
+XHD1 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W=200 in all, about 20 nA off at ff_hot
 XHD2 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XHD3 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XHD4 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XHC vdd pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCH1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 7 pF in all, carries the q edges' charge
-XCH2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCH3 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCH4 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* q and qb are parked low, both DAC switches off. At release the register gives q high and qb low
-* within a few ns, long before the sequencer's first comparator clock.
+* The rail has no decoupling of its own. 7 pF of MIM would gain 16 ps on q at ss_cold and draw
+* 14 pC from vdd at each release.
+* q and qb are parked low, both DAC switches off, until the rail is up.
 XPQ q pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPQB qb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
