@@ -57,7 +57,7 @@ XLQB8 vss qb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(q) v(qb) v(xdut.sp) v(xdut.sn) i(vdd)
+save v(vdd) v(clk) v(q) v(qb) v(xdut.sp) v(xdut.sn) i(vdd) v(xdut.vdd)
 tran 5p 2.95u 0 20p
 
 let period = 195.3125n
@@ -101,6 +101,24 @@ let rise_max = 0
 let fall_min = 1
 let fall_max = 0
 let errors = 0
+
+* FIRST DECISION
+* The -50 mV warm-up is decided 10 ns after pd falls. Its level counts with the errors, and its
+* edge is left out of the timing.
+let t_clk = 1
+meas tran t_clk when v(clk)=$&half rise=1 from=10n to=160n > /dev/null
+let t_check = t_clk + period - 5n
+let q_end = -1
+let qb_end = -1
+meas tran q_end find v(q) at=$&t_check > /dev/null
+meas tran qb_end find v(qb) at=$&t_check > /dev/null
+if q_end > half
+  let errors = errors + 1
+end
+if qb_end < half
+  let errors = errors + 1
+end
+
 let k = 1
 while k < 15
   let t_from = 20n + k * period - 10n
@@ -153,12 +171,26 @@ let t_start = 20n + period
 let t_stop = 20n + 15 * period
 meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_stop > /dev/null
 let icmp_ua = -idd_avg / 1u
+
+* RAIL AND PARK
+* The header's width trades its leakage in power-down against the switched rail's drop while the
+* comparator runs. q and qb must stay parked low in power-down.
+let rail_min = 0
+let q_pd = 1
+let qb_pd = 1
+meas tran rail_min min v(xdut.vdd) from=20n to=$&t_stop > /dev/null
+meas tran q_pd max v(q) from=1n to=9n > /dev/null
+meas tran qb_pd max v(qb) from=1n to=9n > /dev/null
+let rail_drop_mv = (v(vdd)[0] - rail_min) / 1m
+let park_mv = max(q_pd, qb_pd) / 1m
 echo "t_resolve_1mv_ns = $&t_resolve_1mv_ns"
 echo "t_q_1mv_ns = $&t_q_1mv_ns"
 echo "t_q_300mv_ns = $&t_q_300mv_ns"
 echo "q_spread_ps = $&q_spread_ps"
 echo "icmp_ua = $&icmp_ua"
 echo "errors = $&errors"
+echo "rail_drop_mv = $&rail_drop_mv"
+echo "park_mv = $&park_mv"
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
