@@ -18,10 +18,12 @@ Cready ready 0 20f
 set num_threads=1
 * An XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit; the cell decks run at 7.
 set xtrtol=7
-save v(en) v(ready) v(dout) v(vcm) v(xdut.q)
+save v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.qb) v(xdut.pd) v(xdut.clk_cmp) v(xdut.v2p) v(xdut.v2n)
 * en rises at 1 us; ready is due 92 clocks later, then 512 bits are judged
 tran 10n 122u
 wrdata wake.txt v(en) v(ready) v(dout) v(vcm) v(xdut.q)
+* the comparator's release, read by scripts/cmp_release.py
+wrdata wake_cmp.txt v(xdut.pd) v(xdut.clk_cmp) v(xdut.q) v(xdut.qb) v(xdut.v2p) v(xdut.v2n)
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end
