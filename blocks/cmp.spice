@@ -10,7 +10,7 @@ XHD2 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 a
 XHD3 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XHD4 vdd pd supply supply sky130_fd_pr__pfet_01v8_hvt L=0.15 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XHC vdd pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The rail has no decoupling of its own. 7 pF of MIM would gain 16 ps on q at ss_cold and draw
+* The rail has no decoupling of its own. 7 pF of MIM would gain 4 ps on q at ss_cold and draw
 * 14 pC from vdd at each release.
 * q and qb are parked low, both DAC switches off, until the rail is up.
 XPQ q pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
