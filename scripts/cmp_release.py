@@ -63,7 +63,7 @@ def release_figures(record, vdd, clocks):
     level_faults = int(np.count_nonzero(~(((q_end > high) & (qb_end < low)) | ((q_end < low) & (qb_end > high)))))
     v2 = np.interp(starts, time, record["v2p"] - record["v2n"])
     judged = np.abs(v2) > MIN_INPUT
-    wrong = int(np.count_nonzero((q_end > vdd / 2)[judged] != (v2 > 0)[judged]))
+    wrong = judged & ((q_end > vdd / 2) != (v2 > 0))
 
     return {
         "pd_fall_us": 1e6 * pd_fall,
@@ -75,7 +75,8 @@ def release_figures(record, vdd, clocks):
         "clocks": clocks,
         "level_faults": level_faults,
         "judged": int(np.count_nonzero(judged)),
-        "wrong_decisions": wrong,
+        "wrong_decisions": int(np.count_nonzero(wrong)),
+        "largest_wrong_mv": 1e3 * float(np.abs(v2[wrong]).max()) if wrong.any() else 0.0,
     }
 
 

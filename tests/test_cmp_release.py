@@ -47,10 +47,13 @@ def test_a_clean_release_has_no_faults():
     assert figures["level_faults"] == 0
     assert figures["judged"] == 64
     assert figures["wrong_decisions"] == 0
+    assert figures["largest_wrong_mv"] == 0
 
 
 def test_a_wrong_decision_and_a_stuck_output_are_counted():
-    assert release_figures(make_record(wrong_at=3), VDD, 64)["wrong_decisions"] == 1
+    figures = release_figures(make_record(wrong_at=3), VDD, 64)
+    assert figures["wrong_decisions"] == 1
+    assert abs(figures["largest_wrong_mv"] - 20) < 1e-6
     assert release_figures(make_record(stuck_qb=True), VDD, 64)["level_faults"] > 0
 
 
