@@ -445,6 +445,17 @@ power-down switch, is the part that stands between it and 2 uA.
   in that tree. The planted bias fault reads 67.7 uA, so it fails either way. With int1's input cut
   merged, the pd bench at 5796b72 reads 3.830 uA at ff_hot at each of -0.8, 0 and +0.8 V, 0.13 nA
   of it through inp and inn.
+- **The comparator's devices leaked on vdd.** A standard PMOS at L = 0.15 with its gate at its
+  source leaks about 180 nA per um at ff_hot, and every comparator device sat on vdd. The
+  comparator now has its own rail behind a high-threshold PMOS header (W = 200 um, L = 0.15, about
+  0.1 nA per um off), clamped to vss in power-down, with q and qb held low there. pd_parts at ff_hot
+  reads 19 nA for the comparator and 1.07 uA for the macro, and the pd bench 1.070 uA at each of
+  the three inputs (runs/cmp_pd.md).
+- **The rail's decoupling did little.** The first header carried 7.2 pF of MIM (four 30 x 30 um
+  plates) on the switched rail. It gained 4 ps on q at ss_cold and 1.5 ps at ff_hot, and took the
+  rail's drop from 15 to 10 mV at ss_cold, but it drew 14 pC from vdd at every release with a
+  24.5 mA peak at ff_hot, against 1.5 pC and 2 mA without it. The capacitor was removed. q is 5 to
+  6 ps later than without the header at every corner.
 
 ## Co-simulated sequencer
 
