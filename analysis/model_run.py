@@ -104,7 +104,7 @@ It2p 0 g2p dc 0 ac 0
 It2n 0 g2n dc 0 ac 0 180
 Cg2p g2p 0 20f
 Cg2n g2n 0 20f
-Xcmp vdd 0 0 out2p out2n cq cqb cmp
+Xcmp vdd 0 0 out2p out2n cq cqb cqd cmp
 Cw2p out2p 0 40f
 Cw2n out2n 0 40f
 
@@ -309,7 +309,7 @@ Cwn outn 0 60f""",
     2: """Xdut vdd 0 pd pdb rst ib2 iref2 q qb vcm inp inn sump sumn sump sumn outp outn int2
 Vrst1 rst1 0 {vdd}
 Xint1 vdd 0 pd pdb rst1 ib1 iref1 q qb vcm mid mid sum1p sum1n sum1p sum1n v1p v1n int1
-Xcmp vdd 0 0 outp outn cq cqb cmp
+Xcmp vdd 0 0 outp outn cq cqb cqd cmp
 Cwp outp 0 40f
 Cwn outn 0 40f""",
 }
@@ -345,7 +345,7 @@ Rsrcn drvn inn 200
 Xbias vdd 0 pd pdb ib1 ib2 iref1 iref2 vcm bias_ok bias
 Xint1 vdd 0 pd pdb rst ib1 iref1 q qb vcm inp inn sum1p sum1n sum1p sum1n v1p v1n int1
 Xint2 vdd 0 pd pdb rst ib2 iref2 q qb vcm v1p v1n sum2p sum2n sum2p sum2n v2p v2n int2
-Xcmp vdd 0 clk v2p v2n cq cqb cmp
+Xcmp vdd 0 clk v2p v2n cq cqb cqd cmp
 
 .control
 set num_threads=1
@@ -441,27 +441,17 @@ Binp inp_s cm V = v(acc)/2
 Binn inn_s cm V = -v(acc)/2
 Rinp inp_s inp 2k
 Rinn inn_s inn 2k
-XDUT vdd 0 clk inp inn q qb cmp
+XDUT vdd 0 clk inp inn q qb qd cmp
 
-* DAC SWITCH LOADS
+* TOP-LEVEL LOADS
 Cwq q 0 50f
 Cwqb qb 0 50f
-XLQ1 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ2 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ3 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ4 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ5 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ6 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ7 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQ8 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB1 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB2 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB3 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB4 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB5 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB6 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB7 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLQB8 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLQ1 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLQ2 0 q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLQB1 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLQB2 0 qb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwqd qd 0 20f
+Cpin_qd qd 0 1.973f
 
 .control
 set num_threads=1

@@ -128,7 +128,7 @@ Rinp inp_s inp 2k
 Rinn inn_s inn 2k
 
 * COMPARATOR AND DACS
-Xcmp vdd 0 clk inp inn q qb cmp
+Xcmp vdd 0 clk inp inn q qb qd cmp
 Xdac1 vdd 0 pd pdb idac1 q qb o1p o1n dac1
 Xdac2 vdd 0 pd pdb idac2 q qb o2p o2n dac2
 
@@ -142,10 +142,11 @@ V2p o2p vg 0
 V2n o2n vg 0
 
 * TOP-LEVEL LOADS
-* The sequencer's dout flop loads q by its D pin, kept as a capacitor as in the co-simulated macro.
+* The sequencer's dout flop loads qd by its D pin, kept as a capacitor as in the co-simulated macro.
 Cw_q q 0 50f
 Cw_qb qb 0 50f
-Cpin_q q 0 1.973f
+Cw_qd qd 0 20f
+Cpin_qd qd 0 1.973f
 Cw_v2p inp 0 40f
 Cw_v2n inn 0 40f
 Cw_clk_cmp clk 0 30f

@@ -15,8 +15,8 @@ Vsseq vdd vdd_seq 0
 Xbias vdd_bias 0 pd pdb ib1 ib2 idac1 idac2 vcm bias_ok bias
 Xint1 vdd_int1 0 pd pdb rst ib1 idac1 q qb vcm inp inn sum1p sum1n sum1p sum1n v1p v1n int1
 Xint2 vdd_int2 0 pd pdb rst ib2 idac2 q qb vcm v1p v1n sum2p sum2n sum2p sum2n v2p v2n int2
-Xcmp vdd_cmp 0 clk_cmp v2p v2n q qb cmp
-Xseq vdd_seq 0 clk en bias_ok q pd pdb rst clk_cmp dout ready seq
+Xcmp vdd_cmp 0 clk_cmp v2p v2n q qb qd cmp
+Xseq vdd_seq 0 clk en bias_ok qd pd pdb rst clk_cmp dout ready seq
 Cw_sum1p sum1p 0 30f
 Cw_sum1n sum1n 0 30f
 Cw_v1p v1p 0 60f
@@ -27,6 +27,7 @@ Cw_v2p v2p 0 40f
 Cw_v2n v2n 0 40f
 Cw_q q 0 50f
 Cw_qb qb 0 50f
+Cw_qd qd 0 20f
 Cw_clk_cmp clk_cmp 0 30f
 Cw_pd pd 0 60f
 Cw_pdb pdb 0 60f

@@ -10,8 +10,8 @@ Xint1 vdd vss pd pdb rst ib1 idac1 q qb vcm inp inn sum1p sum1n sum1p sum1n v1p 
 Xint2 vdd vss pd pdb rst ib2 idac2 q qb vcm v1p v1n sum2p sum2n sum2p sum2n v2p v2n int2
 
 * QUANTIZER AND SEQUENCER
-Xcmp vdd vss clk_cmp v2p v2n q qb cmp
-Xseq vdd vss clk en bias_ok q pd pdb rst clk_cmp dout ready seq
+Xcmp vdd vss clk_cmp v2p v2n q qb qd cmp
+Xseq vdd vss clk en bias_ok qd pd pdb rst clk_cmp dout ready seq
 
 * ESTIMATED WIRE LOADS
 * About 0.15 fF/um of metal 2 to 3 over the planned floorplan; the long runs are the
@@ -26,6 +26,7 @@ Cw_v2p v2p vss 40f
 Cw_v2n v2n vss 40f
 Cw_q q vss 50f
 Cw_qb qb vss 50f
+Cw_qd qd vss 20f
 Cw_clk_cmp clk_cmp vss 30f
 Cw_pd pd vss 60f
 Cw_pdb pdb vss 60f
