@@ -14,7 +14,7 @@ SKIPPED = 8  # clocks left out while the retiming register's dynamic nodes take 
 WINDOW_DELAY = 2.5e-9  # each clock's charge is counted from here after its rising edge, before q moves
 
 RECORD = "dac_edge.txt"
-NAMES = ["q", "current1", "current2"]  # q and each DAC's i(outp) - i(outn)
+NAMES = ["q", "qb", "current1", "current2", "tail1", "tail2"]  # currents are i(outp) - i(outn)
 DACS = ("dac1", "dac2")
 
 # Input pattern
@@ -69,8 +69,10 @@ def fit_edge(charges, bits):
     """Fit Q(n) = a + b d(n) + c d(n-1) + e [d(n) != d(n-1)] over clocks 1 on.
 
     `charges` is each clock's differential charge and `bits` the bit (0 or 1) the DAC carries in it.
-    Returns the rising and falling change charges, their even part and the fit residual, each as a
-    fraction of the full-scale clock charge b + c, and the count of each kind of clock.
+    Returns the rising and falling change charges against a clock of the new bit, their even part,
+    the share c / (b + c) of the clock that still carries the old bit, the change term's standard
+    error and the fit residual, each as a fraction of the full-scale clock charge b + c, and the
+    count of each kind of clock.
     """
     charges = np.asarray(charges, dtype=float)
     bits = np.asarray(bits)
@@ -97,6 +99,7 @@ def fit_edge(charges, bits):
     if full_scale == 0:
         raise RecordError("the full-scale clock charge fits to zero")
     residual = charges[1:] - matrix @ np.array([a, b, c, e])
+    spread = np.sqrt(np.sum(residual ** 2) / (now.size - 4) * np.linalg.inv(matrix.T @ matrix)[3, 3])
     rise = (-2 * c + e) / full_scale
     fall = (2 * c + e) / full_scale
     return {
@@ -104,6 +107,8 @@ def fit_edge(charges, bits):
         "rise": float(rise),
         "fall": float(fall),
         "change": float(e / full_scale),
+        "change_error": float(spread / abs(full_scale)),
+        "delay": float(c / full_scale),
         "fit_rms": float(np.sqrt(np.mean(residual ** 2)) / abs(full_scale)),
         "clocks": int(now.size),
         **kinds,
@@ -111,7 +116,12 @@ def fit_edge(charges, bits):
 
 
 def edge_fractions(run_dir, vdd):
-    """{dac: fit_edge result} for DAC1 and DAC2 from the record in a dac_edge run folder."""
+    """{dac: fit_edge result} for DAC1 and DAC2 from the record in a dac_edge run folder.
+
+    Each result also carries "model_rise" and "model_fall": the charge of a rising and of a falling
+    clock beyond that of an ideal DAC that switches when q crosses vdd/2, at the mean of q's crossings
+    over every change, as the model switches its DACs t_cmp after the clock.
+    """
     record = read_wrdata(os.path.join(run_dir, RECORD), NAMES)
     time = record["time"]
     edges = FIRST_EDGE + CLOCK_PERIOD * np.arange(SKIPPED, CLOCKS)
@@ -125,23 +135,85 @@ def edge_fractions(run_dir, vdd):
     if not np.array_equal(bits, expected):
         wrong = int(np.sum(bits != expected))
         raise RecordError(f"q differs from the input pattern in {wrong} of {bits.size} clocks")
-    return {dac: fit_edge(clock_charges(time, record[f"current{index}"], starts, stops), bits)
-            for index, dac in enumerate(DACS, 1)}
+
+    changed = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+    q_delay = float(np.mean([crossing_time(time, record["q"], vdd / 2, edges[k] - 1e-9) - edges[k]
+                             for k in changed]))
+    results = {"q_delay": q_delay}
+    for index, dac in enumerate(DACS, 1):
+        fit = fit_edge(clock_charges(time, record[f"current{index}"], starts, stops), bits)
+        skew = fit["delay"] - (q_delay - WINDOW_DELAY) / CLOCK_PERIOD
+        fit["model_rise"] = fit["change"] - 2 * skew
+        fit["model_fall"] = fit["change"] + 2 * skew
+        results[dac] = fit
+
+    results["cross_min_v"] = min(crossing_level(time, record["q"], record["qb"], starts[k]) for k in changed)
+    for index, dac in enumerate(DACS, 1):
+        tail = record[f"tail{index}"]
+        results[dac]["tail_v"] = float(np.median(np.interp(starts, time, tail)))
+        results[dac]["tail_dip"] = max(tail_dip(time, tail, starts[k]) for k in changed)
+    return results
+
+
+def model_edges(run_dir, vdd):
+    """The model's edge terms (dac1_edge_rise and so on) from a finished dac_edge run folder."""
+    results = edge_fractions(run_dir, vdd)
+    return {f"{dac}_edge_{kind}": results[dac][f"model_{kind}"] for dac in DACS for kind in ("rise", "fall")}
+
+
+def crossing_time(time, value, level, start, span=20e-9):
+    """First time after `start`, within `span`, at which `value` crosses `level`."""
+    inside = np.nonzero((time >= start) & (time <= start + span))[0]
+    above = value[inside] > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    if not turns.size:
+        raise RecordError(f"no crossing of {level:.3f} V within {span * 1e9:g} ns after {start * 1e6:.4f} us")
+    first, second = inside[turns[0]], inside[turns[0] + 1]
+    share = (level - value[first]) / (value[second] - value[first])
+    return float(time[first] + share * (time[second] - time[first]))
+
+
+def crossing_level(time, q, qb, start, span=20e-9):
+    """Level at which q and qb cross in the span after `start`."""
+    inside = np.nonzero((time >= start) & (time <= start + span))[0]
+    split = q[inside] - qb[inside]
+    turns = np.nonzero(np.sign(split[1:]) != np.sign(split[:-1]))[0]
+    if not turns.size:
+        raise RecordError(f"q and qb do not cross within {span * 1e9:g} ns after {start * 1e6:.4f} us")
+    first, second = inside[turns[0]], inside[turns[0] + 1]
+    share = split[turns[0]] / (split[turns[0]] - split[turns[0] + 1])
+    return float(q[first] + share * (q[second] - q[first]))
+
+
+def tail_dip(time, tail, start, span=20e-9):
+    """Fall of a DAC tail below its level at `start` over the span after it."""
+    inside = (time >= start) & (time <= start + span)
+    return float(np.interp(start, time, tail) - tail[inside].min())
 
 
 def figure_lines(results):
-    """The post's figure lines, in percent of each DAC's full-scale clock charge."""
+    """The post's figure lines, in percent of each DAC's full-scale clock charge.
+
+    rise and fall are the model's terms, against a DAC that switches at q's mean crossing. edge, which
+    the rows read, is the size of the change term, the part that has one sign at every change.
+    """
     lines = []
     for dac in DACS:
         fit = results[dac]
         lines += [
-            f"{dac}_rise_pct = {100 * fit['rise']:.5f}",
-            f"{dac}_fall_pct = {100 * fit['fall']:.5f}",
+            f"{dac}_rise_pct = {100 * fit['model_rise']:.5f}",
+            f"{dac}_fall_pct = {100 * fit['model_fall']:.5f}",
             f"{dac}_change_pct = {100 * fit['change']:.5f}",
             f"{dac}_edge_pct = {100 * abs(fit['change']):.5f}",
+            f"{dac}_change_error_pct = {100 * fit['change_error']:.5f}",
             f"{dac}_fit_rms_pct = {100 * fit['fit_rms']:.5f}",
             f"{dac}_full_scale_fc = {1e15 * fit['full_scale']:.3f}",
         ]
+    lines.append(f"q_delay_ns = {1e9 * results['q_delay']:.4f}")
+    lines.append(f"cross_min_v = {results['cross_min_v']:.4f}")
+    for dac in DACS:
+        lines.append(f"{dac}_tail_v = {results[dac]['tail_v']:.4f}")
+        lines.append(f"{dac}_tail_dip_mv = {1e3 * results[dac]['tail_dip']:.2f}")
     first = results[DACS[0]]
     for name in ("clocks", "rise_clocks", "fall_clocks", "high_clocks", "low_clocks"):
         lines.append(f"{name} = {first[name]}")

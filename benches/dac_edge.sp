@@ -160,12 +160,12 @@ Cw_bias_ok bias_ok 0 10f
 
 .control
 set num_threads=1
-save v(q) v1p#branch v1n#branch v2p#branch v2n#branch
+save v(q) v(qb) v(xdac1.tail) v(xdac2.tail) v1p#branch v1n#branch v2p#branch v2n#branch
 * 264 clocks from t_clk, and 10 ns more
 tran 2n 76.5925u
 let current1 = i(v1p) - i(v1n)
 let current2 = i(v2p) - i(v2n)
-wrdata dac_edge.txt v(q) current1 current2
+wrdata dac_edge.txt v(q) v(qb) current1 current2 v(xdac1.tail) v(xdac2.tail)
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

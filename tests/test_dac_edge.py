@@ -9,12 +9,13 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
 from analysis.bitstream import RecordError
-from analysis.dac_edge import (CLOCK_PERIOD, CLOCKS, FIRST_EDGE, edge_fractions, fit_edge, pattern, pattern_pwl,
-                               pwl_text)
+from analysis.dac_edge import (CLOCK_PERIOD, CLOCKS, FIRST_EDGE, edge_fractions, fit_edge, model_edges, pattern,
+                               pattern_pwl, pwl_text)
 
 VDD = 1.8
 CURRENT = -8e-6  # differential DAC current for a 1
-DELAY = 6e-9  # q edge after the clock edge
+DELAY = 6e-9  # start of the q and DAC ramps after the clock edge
+TAIL = 0.3
 
 
 def synthetic_charges(bits, a, b, c, e, noise=0.0, seed=3):
@@ -26,9 +27,9 @@ def synthetic_charges(bits, a, b, c, e, noise=0.0, seed=3):
 
 
 def write_record(folder, edge_charge1=0.0, edge_charge2=0.0, bits=None, clocks=CLOCKS):
-    """A record whose DACs switch over 0.2 ns from DELAY after each clock edge and add a 1 ns
-    triangle of charge at each change. The waveforms are piecewise linear with a time point at every
-    corner, so the trapezoidal charge is exact.
+    """A record whose q, qb and DACs switch over 0.2 ns from DELAY after each clock edge, and whose
+    DACs add a 1 ns triangle of charge at each change. The waveforms are piecewise linear with a time
+    point at every corner, so the trapezoidal charge is exact.
     """
     bits = np.array(pattern(CLOCKS) if bits is None else bits)
     corners = np.array([0.0, DELAY, DELAY + 0.1e-9, DELAY + 0.2e-9, DELAY + 0.5e-9, DELAY + 1e-9, CLOCK_PERIOD / 2])
@@ -42,12 +43,13 @@ def write_record(folder, edge_charge1=0.0, edge_charge2=0.0, bits=None, clocks=C
             time = FIRST_EDGE + clock * CLOCK_PERIOD + corner
             ramp = np.clip((corner - DELAY) / 0.2e-9, 0.0, 1.0)
             level = before + (now - before) * ramp
-            q = VDD * (bits[clock + 1] if corner > DELAY + 0.1e-9 else bits[clock])
+            q = VDD * (bits[clock] + (bits[clock + 1] - bits[clock]) * ramp)
             pulse = max(0.0, 1.0 - abs(corner - DELAY - 0.5e-9) / 0.5e-9) / 0.5e-9 * change
-            rows.append([time, q] + [CURRENT * level + edge * pulse for edge in (edge_charge1, edge_charge2)])
+            currents = [CURRENT * level + edge * pulse for edge in (edge_charge1, edge_charge2)]
+            rows.append([time, q, VDD - q] + currents + [TAIL, TAIL])
     table = np.array(rows)
     columns = [table[:, 0]]
-    for index in range(1, 4):
+    for index in range(1, 7):
         columns += [table[:, 0], table[:, index]]
     np.savetxt(os.path.join(folder, "dac_edge.txt"), np.column_stack(columns[1:]))
 
@@ -93,6 +95,20 @@ def test_record_gives_known_change_charges(tmp_path):
         assert fit["rise"] == pytest.approx(-2 * delay + even, abs=1e-8)
         assert fit["fall"] == pytest.approx(2 * delay + even, abs=1e-8)
         assert fit["fit_rms"] < 1e-8
+        assert fit["model_rise"] == pytest.approx(even, abs=1e-8)
+        assert fit["model_fall"] == pytest.approx(even, abs=1e-8)
+    assert results["q_delay"] == pytest.approx(DELAY + 0.1e-9, abs=1e-13)
+    assert results["cross_min_v"] == pytest.approx(VDD / 2, abs=1e-9)
+    assert results["dac1"]["tail_dip"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_model_edges_name_the_model_terms(tmp_path):
+    full_scale = CURRENT * CLOCK_PERIOD
+    write_record(tmp_path, edge_charge1=-3e-4 * full_scale, edge_charge2=5e-4 * full_scale)
+    edges = model_edges(str(tmp_path), VDD)
+    assert sorted(edges) == ["dac1_edge_fall", "dac1_edge_rise", "dac2_edge_fall", "dac2_edge_rise"]
+    assert edges["dac1_edge_rise"] == pytest.approx(-3e-4, abs=1e-8)
+    assert edges["dac2_edge_fall"] == pytest.approx(5e-4, abs=1e-8)
 
 
 def test_missing_record_raises(tmp_path):
