@@ -74,6 +74,71 @@ Rdec22 dec22 0 1meg
 Vdec23 dec23 0 PULSE(0 1 {t_clk+2300p} 25p 25p 25p {t_period})
 Rdec23 dec23 0 1meg
 
+* SWITCH STEPS
+* The pulses below put a breakpoint every 50 ps from 4.4 to 10.4 ns after every rising clock edge,
+* over the DAC switches' edges from ff_hot to ss_cold. With the edge steps of 0.4 ns alone the fit
+* read a change term of -0.007 % at ss_cold that a run with 25 ps steps over the edges put at 0.
+Vsw0 sw0 0 PULSE(0 1 {t_clk+4400p} 50p 50p 50p {t_period})
+Rsw0 sw0 0 1meg
+Vsw1 sw1 0 PULSE(0 1 {t_clk+4600p} 50p 50p 50p {t_period})
+Rsw1 sw1 0 1meg
+Vsw2 sw2 0 PULSE(0 1 {t_clk+4800p} 50p 50p 50p {t_period})
+Rsw2 sw2 0 1meg
+Vsw3 sw3 0 PULSE(0 1 {t_clk+5000p} 50p 50p 50p {t_period})
+Rsw3 sw3 0 1meg
+Vsw4 sw4 0 PULSE(0 1 {t_clk+5200p} 50p 50p 50p {t_period})
+Rsw4 sw4 0 1meg
+Vsw5 sw5 0 PULSE(0 1 {t_clk+5400p} 50p 50p 50p {t_period})
+Rsw5 sw5 0 1meg
+Vsw6 sw6 0 PULSE(0 1 {t_clk+5600p} 50p 50p 50p {t_period})
+Rsw6 sw6 0 1meg
+Vsw7 sw7 0 PULSE(0 1 {t_clk+5800p} 50p 50p 50p {t_period})
+Rsw7 sw7 0 1meg
+Vsw8 sw8 0 PULSE(0 1 {t_clk+6000p} 50p 50p 50p {t_period})
+Rsw8 sw8 0 1meg
+Vsw9 sw9 0 PULSE(0 1 {t_clk+6200p} 50p 50p 50p {t_period})
+Rsw9 sw9 0 1meg
+Vsw10 sw10 0 PULSE(0 1 {t_clk+6400p} 50p 50p 50p {t_period})
+Rsw10 sw10 0 1meg
+Vsw11 sw11 0 PULSE(0 1 {t_clk+6600p} 50p 50p 50p {t_period})
+Rsw11 sw11 0 1meg
+Vsw12 sw12 0 PULSE(0 1 {t_clk+6800p} 50p 50p 50p {t_period})
+Rsw12 sw12 0 1meg
+Vsw13 sw13 0 PULSE(0 1 {t_clk+7000p} 50p 50p 50p {t_period})
+Rsw13 sw13 0 1meg
+Vsw14 sw14 0 PULSE(0 1 {t_clk+7200p} 50p 50p 50p {t_period})
+Rsw14 sw14 0 1meg
+Vsw15 sw15 0 PULSE(0 1 {t_clk+7400p} 50p 50p 50p {t_period})
+Rsw15 sw15 0 1meg
+Vsw16 sw16 0 PULSE(0 1 {t_clk+7600p} 50p 50p 50p {t_period})
+Rsw16 sw16 0 1meg
+Vsw17 sw17 0 PULSE(0 1 {t_clk+7800p} 50p 50p 50p {t_period})
+Rsw17 sw17 0 1meg
+Vsw18 sw18 0 PULSE(0 1 {t_clk+8000p} 50p 50p 50p {t_period})
+Rsw18 sw18 0 1meg
+Vsw19 sw19 0 PULSE(0 1 {t_clk+8200p} 50p 50p 50p {t_period})
+Rsw19 sw19 0 1meg
+Vsw20 sw20 0 PULSE(0 1 {t_clk+8400p} 50p 50p 50p {t_period})
+Rsw20 sw20 0 1meg
+Vsw21 sw21 0 PULSE(0 1 {t_clk+8600p} 50p 50p 50p {t_period})
+Rsw21 sw21 0 1meg
+Vsw22 sw22 0 PULSE(0 1 {t_clk+8800p} 50p 50p 50p {t_period})
+Rsw22 sw22 0 1meg
+Vsw23 sw23 0 PULSE(0 1 {t_clk+9000p} 50p 50p 50p {t_period})
+Rsw23 sw23 0 1meg
+Vsw24 sw24 0 PULSE(0 1 {t_clk+9200p} 50p 50p 50p {t_period})
+Rsw24 sw24 0 1meg
+Vsw25 sw25 0 PULSE(0 1 {t_clk+9400p} 50p 50p 50p {t_period})
+Rsw25 sw25 0 1meg
+Vsw26 sw26 0 PULSE(0 1 {t_clk+9600p} 50p 50p 50p {t_period})
+Rsw26 sw26 0 1meg
+Vsw27 sw27 0 PULSE(0 1 {t_clk+9800p} 50p 50p 50p {t_period})
+Rsw27 sw27 0 1meg
+Vsw28 sw28 0 PULSE(0 1 {t_clk+10000p} 50p 50p 50p {t_period})
+Rsw28 sw28 0 1meg
+Vsw29 sw29 0 PULSE(0 1 {t_clk+10200p} 50p 50p 50p {t_period})
+Rsw29 sw29 0 1meg
+
 * INPUTS
 * A 9-bit LFSR pattern (analysis/dac_edge.py, pattern_pwl) of +-15 mV a side about vdd/2, each bit
 * set 20 ns after the clock edge before the one that decides it.
