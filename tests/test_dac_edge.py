@@ -26,13 +26,14 @@ def synthetic_charges(bits, a, b, c, e, noise=0.0, seed=3):
     return charges + noise * np.random.default_rng(seed).standard_normal(d.size)
 
 
-def write_record(folder, edge_charge1=0.0, edge_charge2=0.0, bits=None, clocks=CLOCKS):
+def write_record(folder, edge_charge1=0.0, edge_charge2=0.0, bits=None, clocks=CLOCKS, lag=0.0):
     """A record whose q, qb and DACs switch over 0.2 ns from DELAY after each clock edge, and whose
-    DACs add a 1 ns triangle of charge at each change. The waveforms are piecewise linear with a time
-    point at every corner, so the trapezoidal charge is exact.
+    DACs add a 1 ns triangle of charge at each change, with the DACs `lag` behind q. The waveforms are
+    piecewise linear with a time point at every corner, so the trapezoidal charge is exact.
     """
     bits = np.array(pattern(CLOCKS) if bits is None else bits)
-    corners = np.array([0.0, DELAY, DELAY + 0.1e-9, DELAY + 0.2e-9, DELAY + 0.5e-9, DELAY + 1e-9, CLOCK_PERIOD / 2])
+    steps = np.array([0.0, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9])
+    corners = np.unique(np.concatenate([[0.0, CLOCK_PERIOD / 2], DELAY + steps, DELAY + lag + steps]))
     rows = []
     bits = np.concatenate([bits[:1], bits, bits[-1:]])
     for clock in range(clocks + 1):
@@ -42,9 +43,10 @@ def write_record(folder, edge_charge1=0.0, edge_charge2=0.0, bits=None, clocks=C
         for corner in corners:
             time = FIRST_EDGE + clock * CLOCK_PERIOD + corner
             ramp = np.clip((corner - DELAY) / 0.2e-9, 0.0, 1.0)
-            level = before + (now - before) * ramp
+            dac_ramp = np.clip((corner - DELAY - lag) / 0.2e-9, 0.0, 1.0)
+            level = before + (now - before) * dac_ramp
             q = VDD * (bits[clock] + (bits[clock + 1] - bits[clock]) * ramp)
-            pulse = max(0.0, 1.0 - abs(corner - DELAY - 0.5e-9) / 0.5e-9) / 0.5e-9 * change
+            pulse = max(0.0, 1.0 - abs(corner - DELAY - lag - 0.5e-9) / 0.5e-9) / 0.5e-9 * change
             currents = [CURRENT * level + edge * pulse for edge in (edge_charge1, edge_charge2)]
             rows.append([time, q, VDD - q] + currents + [TAIL, TAIL])
     table = np.array(rows)
@@ -109,6 +111,15 @@ def test_model_edges_name_the_model_terms(tmp_path):
     assert sorted(edges) == ["dac1_edge_fall", "dac1_edge_rise", "dac2_edge_fall", "dac2_edge_rise"]
     assert edges["dac1_edge_rise"] == pytest.approx(-3e-4, abs=1e-8)
     assert edges["dac2_edge_fall"] == pytest.approx(5e-4, abs=1e-8)
+
+
+def test_model_terms_carry_the_dac_delay_beyond_q(tmp_path):
+    lag = 0.3e-9
+    write_record(tmp_path, edge_charge1=1e-4 * CURRENT * CLOCK_PERIOD, lag=lag)
+    fit = edge_fractions(str(tmp_path), VDD)["dac1"]
+    assert fit["change"] == pytest.approx(1e-4, abs=1e-8)
+    assert fit["model_rise"] == pytest.approx(1e-4 - 2 * lag / CLOCK_PERIOD, abs=1e-8)
+    assert fit["model_fall"] == pytest.approx(1e-4 + 2 * lag / CLOCK_PERIOD, abs=1e-8)
 
 
 def test_missing_record_raises(tmp_path):
