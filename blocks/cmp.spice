@@ -106,7 +106,7 @@ XMF8 qbf qbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * SEQUENCER TAP
 * qd is two inverters from q, apart from the feedback buffers, and qb carries the same pair as a
 * dummy. With the tap on qn, the flop's 22 fF on qd and none on its dummy changed qn's and qbn's
-* Miller load, so q fell 11 ps later than qb at ss_cold.
+* Miller load, so q fell 3 ps after qb at ss_cold.
 XMT1 qdn q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 qdn q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT3 qd qdn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF of wire and a flop pin
