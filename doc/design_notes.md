@@ -95,6 +95,24 @@ Each failure met while designing the first transistor cut, with its cause and fi
 - **Decisions that depended on the time step.** With a fixed 0.1 ns step, a standalone run decided
   at random on 20 mV inputs, because the StrongArm resolves within 0.3 ns at tt. The comparator's
   bench uses a 5 ps step. The top-level runs use the adaptive step with a lowered charge tolerance.
+- **DAC charge at a bit change depended on its direction.** q ran through three gates from the
+  retiming register's slave node and qb through two, so qb led q by a gate. DAC1's two switches
+  share one tail, which floated for a moment at a change to 1 and saw both switches on at a change
+  to 0. The dac_edge bench read a change term of +0.034 and +0.065 % of a full-scale clock's charge
+  for DAC1 at tt and ss_cold, against a limit of 0.01 % (runs/dac_edge.md). Each side of the SR
+  latch now has its own register, so lq and lqb change together, and each output is a NAND of its
+  pre-driver and a two-inverter copy of the other output. An output then falls only after the
+  other is up, so one switch of each pair conducts through every change. The change term is now at
+  most 0.0002 % for DAC1 and 0.0014 % for DAC2.
+- **dout's flop on the feedback path.** The first tap drove qd from qn, which also feeds qb's NAND,
+  and left its dummy on qbn unloaded. q then fell 3 ps after qb at ss_cold, and DAC1 kept +0.0016 %.
+  qd now comes from q through two inverters of its own, with the same pair on qb as a dummy, and
+  the edges agree within 1 ps.
+- **The bench's step set its floor.** With only the top-level edge steps of 0.4 ns, the fit read
+  -0.006 to -0.007 % for DAC1 at ss_cold on both taps, all of it within 0.6 ns of the DAC switches'
+  edges, and it overstated the old circuit's term by 0.018 % at tt. A run with 25 ps steps over
+  the edges read 0.0000 %. The bench now puts a breakpoint every 50 ps from 4.4 to 10.4 ns after
+  each clock edge, which costs about 60 % more CPU.
 
 ## Sequencer
 
