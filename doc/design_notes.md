@@ -98,8 +98,8 @@ Each failure met while designing the first transistor cut, with its cause and fi
 - **DAC charge at a bit change depended on its direction.** q ran through three gates from the
   retiming register's slave node and qb through two, so qb led q by a gate. DAC1's two switches
   share one tail, which floated for a moment at a change to 1 and saw both switches on at a change
-  to 0. The dac_edge bench read a change term of +0.034 and +0.065 % of a full-scale clock's charge
-  for DAC1 at tt and ss_cold, against a limit of 0.01 % (runs/dac_edge.md). Each side of the SR
+  to 0. The dac_edge bench read a change term of +0.034, +0.065 and +0.020 % of a full-scale
+  clock's charge for DAC1 at tt, ss_cold and ff_hot, against a limit of 0.01 % (runs/dac_edge.md). Each side of the SR
   latch now has its own register, so lq and lqb change together, and each output is a NAND of its
   pre-driver and a two-inverter copy of the other output. An output then falls only after the
   other is up, so one switch of each pair conducts through every change. The change term is now at
@@ -110,7 +110,7 @@ Each failure met while designing the first transistor cut, with its cause and fi
   the edges agree within 1 ps.
 - **The bench's step set its floor.** With only the top-level edge steps of 0.4 ns, the fit read
   -0.006 to -0.007 % for DAC1 at ss_cold on both taps, all of it within 0.6 ns of the DAC switches'
-  edges, and it overstated the old circuit's term by 0.018 % at tt. A run with 25 ps steps over
+  edges, and it overstated the old circuit's term by up to 0.02 %. A run with 25 ps steps over
   the edges read 0.0000 %. The bench now puts a breakpoint every 50 ps from 4.4 to 10.4 ns after
   each clock edge, which costs about 60 % more CPU.
 

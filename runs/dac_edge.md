@@ -26,6 +26,7 @@ Every run is `signoff sim signoff/baudwake.toml dac_edge --corner X --out build/
 | A | 20e2ea7 | ff_hot | -0.06845 | +0.09730 | +0.01442 (0.00010) | -0.36989 | +0.33335 | -0.01827 (0.00002) | 429 s |
 | A2 | 20e2ea7, switch steps | tt | -0.02982 | +0.09727 | +0.03373 (0.00004) | -0.24421 | +0.26365 | +0.00972 (0.00005) | 371 s |
 | A2 | 20e2ea7, switch steps | ss_cold | +0.00996 | +0.12010 | +0.06503 (0.00032) | -0.16910 | +0.26658 | +0.04874 (0.00006) | 399 s |
+| A2 | 20e2ea7, switch steps | ff_hot | -0.07161 | +0.11191 | +0.02015 (0.00003) | -0.34793 | +0.29785 | -0.02504 (0.00002) | 615 s |
 | B | c6aa4cf, first mend | tt | -0.12180 | +0.12302 | +0.00061 (0.00005) | -0.10979 | +0.10758 | -0.00110 (0.00002) | 261 s |
 | B | c6aa4cf, first mend | ss_cold | -0.27241 | +0.26063 | -0.00589 (0.00013) | -0.24735 | +0.24285 | -0.00225 (0.00006) | 275 s |
 | B | c6aa4cf, first mend | ff_hot | -0.07481 | +0.07283 | -0.00099 (0.00004) | -0.08010 | +0.07056 | -0.00477 (0.00004) | 504 s |
@@ -60,12 +61,14 @@ most 12 mV at a change.
 ## Against the design review
 
 The design review's measurement read DAC1 +0.031, +0.061 and +0.015 % and DAC2 -0.012, +0.047 and
--0.060 % at tt, ss_cold and ff_hot, on the same blocks. Run A2 reads DAC1 +0.034 and +0.065 % and
-DAC2 +0.010 and +0.049 % at tt and ss_cold, and run A, without the switch steps, +0.052 and +0.085 %
-for DAC1. Every one of them puts DAC1 over its 0.01 % limit. The benches differ: the review's held
-the DAC outputs at 0.8 V, loaded q and qb with 50 fF only and ran its own pattern, while this one
-holds them at the bias block's vcm and loads q with the dout flop's pin as well. With the switch
-steps the two agree within 0.004 % for DAC1 at both corners.
+-0.060 % at tt, ss_cold and ff_hot, on the same blocks. Run A2 reads DAC1 +0.034, +0.065 and
++0.020 % and DAC2 +0.010, +0.049 and -0.025 %, and run A, without the switch steps, +0.052, +0.085
+and +0.014 % for DAC1. Every one of them puts DAC1 over its 0.01 % limit at every corner. The
+benches differ: the review's held the DAC outputs at 0.8 V, loaded q and qb with 50 fF only and ran
+its own pattern, while this one holds them at the bias block's vcm and loads q with the dout flop's
+pin as well. With the switch steps the two agree within 0.005 % for DAC1 at every corner, and
+within 0.002 % for DAC2 at ss_cold, while DAC2's smaller terms at tt and ff_hot differ by 0.02 to
+0.035 %.
 
 ## Resolution
 
@@ -74,5 +77,5 @@ residual is 0.0002 to 0.0024 % of a clock's charge. The step control, not the fi
 of the bench of f3b67ed. With the 0.4 ns edge steps alone, run C read -0.0071 % at ss_cold, all of
 it gathered within 0.6 ns of the switch edges, and runs D and E, which only add breakpoints there,
 read 0.0000 and -0.00003 %. The figures of runs A, B and C therefore carry an error of up to about
-0.02 %. With the switch steps the mended circuit reads at most 0.0002 % for DAC1 and 0.0014 % for
-DAC2, 50 and 70 times under their limits.
+0.025 % (A against A2). With the switch steps the mended circuit reads at most 0.0002 % for DAC1
+and 0.0014 % for DAC2, 50 and 70 times under their limits.
