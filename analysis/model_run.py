@@ -10,6 +10,7 @@ import time
 import numpy as np
 
 from analysis.bitstream import CLOCK_PERIOD, RecordError
+from analysis.dac_edge import DACS, edge_fractions
 
 MAX_NGSPICE = 3
 BAND_HZ = 20e3
@@ -492,14 +493,14 @@ def filter_node(netlist):
     return dac1_node(netlist, "filter_on")
 
 
-def decks(env):
+def decks(env, edge=True):
     vdd = float(env["SIGNOFF_VDD"])
     values = dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=os.getcwd(),
                   vdd=f"{vdd:.6g}", half=f"{vdd / 2:.6g}")
     tian = {f"tian{n}": TIAN.format(n=n) for n in (1, 2)}
     t_rst = 1e-6 + RELEASE_CLOCKS * CLOCK_PERIOD
     sweep = SWEEP_HEAD + "".join(SWEEP_POINT.format(k=k, target=f"{-SWEEP_STEP * k:.3f}") for k in range(SWEEP_POINTS))
-    return {
+    texts = {
         "loop": LOOP_DECK.format(**values, **tian, sweep=sweep),
         "noise1": NOISE_DECK.format(**values, n=1, offset=0.4, blocks=NOISE_BLOCKS[1]),
         "noise2": NOISE_DECK.format(**values, n=2, offset=0.15, blocks=NOISE_BLOCKS[2].format(**values)),
@@ -511,6 +512,25 @@ def decks(env):
         "tau": TAU_DECK.format(**values, filter_on=filter_node(env["SIGNOFF_NETLIST"]),
                                ng=dac1_node(env["SIGNOFF_NETLIST"], "ng")),
     }
+    if edge:
+        texts["edge"] = edge_deck(values)
+    return texts
+
+
+EDGE_BENCH = "benches/dac_edge.sp"
+
+
+def edge_deck(values):
+    """The dac_edge bench with the corner's header and netlist after its title line."""
+    path = os.path.join(values["root"], EDGE_BENCH)
+    try:
+        with open(path) as handle:
+            title, body = handle.read().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    # its CPU line is the bench's own; run_decks writes the run's CPU at the end of the log
+    body = "\n".join(line for line in body.splitlines() if not line.strip().startswith("shell "))
+    return title + "\n" + COMMON.format(**values) + body.replace("$ROOT", values["root"]) + "\n"
 
 
 CPU_FIGURE = "ngspice_user_cpu_s"
@@ -739,8 +759,8 @@ def comparator(path):
 
 # PARAMETERS
 
-def parameters(folders):
-    """The model's parameters (SI) from the block runs' logs and records."""
+def parameters(folders, vdd):
+    """The model's parameters (SI) from the block runs' logs and records at supply `vdd`."""
     loop = read_figures(os.path.join(folders["loop"], "run.log"),
                         ["i1_q1", "i2_q1", "r1_q1", "r2_q1", "i1_q0", "i2_q0", "r1_q0", "r2_q0",
                          "servo1_q1", "servo2_q1", "servo1_q0", "servo2_q0",
@@ -781,6 +801,16 @@ def parameters(folders):
         params[f"gain{n}_table"] = gain_table([loop[f"sweep{n}_swing_{k}"] for k in range(SWEEP_POINTS)],
                                               [loop[f"sweep{n}_gain_{k}"] for k in range(SWEEP_POINTS)])
     params["t_cmp"], params["vos_cmp"] = comparator(os.path.join(folders["cmp"], "cmp.txt"))
+
+    if "edge" in folders:
+        edges = edge_fractions(folders["edge"], vdd)
+        for dac in DACS:
+            for kind in ("rise", "fall"):
+                params[f"{dac}_edge_{kind}"] = edges[dac][f"model_{kind}"]
+            params[f"{dac}_edge_change"] = edges[dac]["change"]
+            params[f"{dac}_edge_change_error"] = edges[dac]["change_error"]
+    else:
+        params.update({f"{dac}_edge_{kind}": 0.0 for dac in DACS for kind in ("rise", "fall")})
     for n in (1, 2):
         table = read_columns(os.path.join(folders[f"noise{n}"], "noise.txt"), 2)
         fit = fit_noise(table[:, 0], table[:, 1])
@@ -801,6 +831,7 @@ def parameters(folders):
 
 MODEL_NAMES = ("r1", "c1", "r2", "c2", "i1_q1", "i1_q0", "i2_q1", "i2_q0", "gain1", "gain2", "ugf1", "ugf2",
                "swing1", "swing2", "t_cmp", "vos_cmp", "t_bias_ok", "t_ota", "t_release", "dac1_step", "dac1_tau",
+               "dac1_edge_rise", "dac1_edge_fall", "dac2_edge_rise", "dac2_edge_fall",
                "noise1_floor", "noise1_flicker", "noise1_lorentz", "noise1_corner",
                "noise2_floor", "noise2_flicker", "noise2_lorentz", "noise2_corner")
 
@@ -825,11 +856,14 @@ def write_parameters(path, params, source):
                 handle.write(f"gain{n}_swing_{index} {swing:.9g}\ngain{n}_db_{index} {gain:.9g}\n")
 
 
-def block_runs(env, folder=None, limit=MAX_NGSPICE):
-    """Run the block decks in `folder` (default $SIGNOFF_DIR/blocks) and return the parameters."""
+def block_runs(env, folder=None, limit=MAX_NGSPICE, edge=True):
+    """Run the block decks in `folder` (default $SIGNOFF_DIR/blocks) and return the parameters.
+
+    Without the edge run the DACs' edge charges are zero.
+    """
     folder = folder or os.path.join(env["SIGNOFF_DIR"], "blocks")
     os.makedirs(folder, exist_ok=True)
-    return parameters(run_decks(folder, decks(env), limit))
+    return parameters(run_decks(folder, decks(env, edge), limit), float(env["SIGNOFF_VDD"]))
 
 
 # MODEL RUNS

@@ -145,8 +145,11 @@ def model_densities(env):
     """
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
     os.makedirs(folder, exist_ok=True)
-    # one block run at a time: one ngspice run a worker
-    params = block_runs(env, os.path.join(folder, "blocks"), limit=1)
+    # One block run at a time: one ngspice run a worker. The DACs' edge run is left out, since the
+    # model bench carries it and its rows guard it. A DC density moves only with the edge charge's
+    # even part, which the mended comparator holds under 0.0003 % of a clock at every corner (run E
+    # in runs/dac_edge.md), 40 times under the 256-clock window's step.
+    params = block_runs(env, os.path.join(folder, "blocks"), limit=1, edge=False)
     quiet = dict(params, **{name: 0.0 for name in NOISE_AMPLITUDES})
     params_path = os.path.join(folder, "params.txt")
     write_parameters(params_path, quiet, f"the block runs at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, "

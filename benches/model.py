@@ -62,6 +62,12 @@ def main():
                                ("noise2_fit_band", "uv", 1e6)):
         print(f"{name}_{unit} = {factor * params[name]:.5g}")
     print(f"dac1_step_pct = {100 * params['dac1_step']:.4f}")
+    for dac in ("dac1", "dac2"):
+        print(f"{dac}_edge_pct = {100 * abs(params[f'{dac}_edge_change']):.5f}")
+        print(f"{dac}_edge_change_pct = {100 * params[f'{dac}_edge_change']:.5f}")
+        print(f"{dac}_edge_change_error_pct = {100 * params[f'{dac}_edge_change_error']:.5f}")
+        for kind in ("rise", "fall"):
+            print(f"{dac}_edge_{kind}_pct = {100 * params[f'{dac}_edge_{kind}']:.5f}")
     print(f"gain1_db = {20 * np.log10(params['gain1']):.2f}")
     print(f"gain2_db = {20 * np.log10(params['gain2']):.2f}")
     print(f"noise1_fit_pct = {100 * params['noise1_fit_error']:.2f}")

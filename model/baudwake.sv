@@ -37,6 +37,10 @@ module baudwake_analog (
     real t_release = 8e-6;       // pd falling to DAC1 gate-filter release
     real dac1_step = 0.0;        // DAC1 relative current change coupled onto its gate at the release
     real dac1_tau = 1e3;         // s, decay of that change through the gate's DC path
+    real dac1_edge_rise = 0.0;   // DAC1 charge at a 0 to 1 change of q, in full-scale clocks
+    real dac1_edge_fall = 0.0;   // DAC1 charge at a 1 to 0 change of q, in full-scale clocks
+    real dac2_edge_rise = 0.0;
+    real dac2_edge_fall = 0.0;
     real noise1_floor = 108e-9;  // first integrator, input-referred, V/rtHz
     real noise1_flicker = 3.2e-6;  // V/rtHz at 1 Hz
     real noise2_floor = 81e-9;   // second integrator, referred to its input (R2 alone)
@@ -57,6 +61,7 @@ module baudwake_analog (
     localparam int SECTIONS = 11;       // flicker sections, two a decade
     localparam real FLICKER_LOW = 3.0;  // Hz, lowest section corner
     localparam real TWO_PI = 6.283185307179586;
+    localparam real CLOCK_PERIOD = 195.3125e-9;  // s
 
     // PARAMETER FILE
     integer seed = 1;
@@ -108,6 +113,10 @@ module baudwake_analog (
             else if (name_bits == "t_release") t_release = value;
             else if (name_bits == "dac1_step") dac1_step = value;
             else if (name_bits == "dac1_tau") dac1_tau = value;
+            else if (name_bits == "dac1_edge_rise") dac1_edge_rise = value;
+            else if (name_bits == "dac1_edge_fall") dac1_edge_fall = value;
+            else if (name_bits == "dac2_edge_rise") dac2_edge_rise = value;
+            else if (name_bits == "dac2_edge_fall") dac2_edge_fall = value;
             else if (name_bits == "noise1_floor") noise1_floor = value;
             else if (name_bits == "noise1_flicker") noise1_flicker = value;
             else if (name_bits == "noise2_floor") noise2_floor = value;
@@ -154,6 +163,9 @@ module baudwake_analog (
             $fatal(1, "baudwake_analog: noise densities must not be negative");
         if (noise1_corner <= 0 || noise2_corner <= 0) $fatal(1, "baudwake_analog: noise corners must be positive");
         if (dac1_tau <= 0) $fatal(1, "baudwake_analog: dac1_tau must be positive");
+        if (dac1_edge_rise < -0.5 || dac1_edge_rise > 0.5 || dac1_edge_fall < -0.5 || dac1_edge_fall > 0.5
+                || dac2_edge_rise < -0.5 || dac2_edge_rise > 0.5 || dac2_edge_fall < -0.5 || dac2_edge_fall > 0.5)
+            $fatal(1, "baudwake_analog: a DAC's edge charge must lie within half a full-scale clock");
     endtask
 
     // GAIN AGAINST SWING
@@ -556,8 +568,15 @@ module baudwake_analog (
 
     always @(negedge clk_cmp) advance();
 
+    // Each DAC adds its own charge at a change of q, measured per direction in a full-scale clock's
+    // charge and signed as the charge of a clock with q high, so its even part follows the density of
+    // changes.
     always @(q) begin
         advance();
+        if (!held && bias_ok && (q === 1'b1 || q === 1'b0) && q !== feedback) begin
+            s[0] -= (q ? dac1_edge_rise : dac1_edge_fall) * (i1_q1 + i1_q0) * CLOCK_PERIOD / c1;
+            s[2] -= (q ? dac2_edge_rise : dac2_edge_fall) * (i2_q1 + i2_q0) * CLOCK_PERIOD / c2;
+        end
         feedback = q;
     end
 

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from analysis.bitstream import CLOCK_PERIOD, RecordError, density
 from analysis.ideal_loop import window_density
 from analysis.model_run import (CMP_CLOCKS, MODEL_NAMES, ModelError, band_rms, comparator, dac1_node,
-                                fit_noise, full_scale, gain_table, output_range, read_figures,
+                                edge_deck, fit_noise, full_scale, gain_table, output_range, read_figures,
                                 run_model, write_parameters)
 from mod import agreement_pct
 
@@ -157,6 +157,7 @@ IDEAL = {
     "i2_q1": 1.5 * 4e-6 * CLOCK_PERIOD / (200e3 * 8e-12), "i2_q0": 1.5 * 4e-6 * CLOCK_PERIOD / (200e3 * 8e-12),
     "gain1": 1e12, "gain2": 1e12, "ugf1": 1e12, "ugf2": 1e12, "swing1": 100.0, "swing2": 100.0,
     "t_cmp": 0.0, "vos_cmp": 0.0, "t_bias_ok": 1e-6, "t_ota": 2e-6, "t_release": 3e-6, "dac1_step": 0.0, "dac1_tau": 1e3,
+    "dac1_edge_rise": 0.0, "dac1_edge_fall": 0.0, "dac2_edge_rise": 0.0, "dac2_edge_fall": 0.0,
     "noise1_floor": 0.0, "noise1_flicker": 0.0, "noise1_lorentz": 0.0, "noise1_corner": 10.0,
     "noise2_floor": 0.0, "noise2_flicker": 0.0, "noise2_lorentz": 0.0, "noise2_corner": 10.0,
 }
@@ -301,3 +302,39 @@ def test_comparator_fails_on_a_garbled_record(tmp_path):
     path.write_text("0 0 0 0 0 0 0 0\n1e-9 x 1e-9 0 1e-9 0 1e-9 0\n")
     with pytest.raises(ModelError):
         comparator(str(path))
+
+
+def test_edge_charge_of_one_sign_moves_the_density_with_the_changes(tmp_path):
+    # a charge of one sign at every change of q shifts the mean feedback by that charge times the
+    # rate of changes; equal and opposite charges are a delay of the DAC edge and shift nothing
+    plain = model_density(tmp_path, "plain", IDEAL, 0.0)
+    even = model_density(tmp_path, "even", dict(IDEAL, dac1_edge_rise=0.01, dac1_edge_fall=0.01), 0.0)
+    odd = model_density(tmp_path, "odd", dict(IDEAL, dac1_edge_rise=0.01, dac1_edge_fall=-0.01), 0.0)
+    far = model_density(tmp_path, "far", dict(IDEAL, dac1_edge_rise=0.01, dac1_edge_fall=0.01), 0.7)
+    far_plain = model_density(tmp_path, "far_plain", IDEAL, 0.7)
+    assert even - plain == pytest.approx(-0.01 * 0.62, rel=0.3)
+    assert abs(odd - plain) < 1e-3
+    assert abs(far - far_plain) < abs(even - plain) / 2
+
+
+def test_edge_charge_beyond_half_a_clock_is_refused(tmp_path):
+    params = str(tmp_path / "params.txt")
+    write_parameters(params, dict(IDEAL, dac2_edge_fall=0.6), "test")
+    with pytest.raises(ModelError, match="edge charge"):
+        run_model(str(tmp_path), params, "dc", 16)
+
+
+def test_edge_deck_takes_the_corner_after_its_title(tmp_path):
+    values = dict(header="/corner/header.spice", netlist="/corner/netlist.spice", root=os.getcwd())
+    lines = edge_deck(values).splitlines()
+    assert lines[0].startswith("dac_edge")
+    assert lines[1] == ".include /corner/header.spice"
+    assert lines[2] == ".include /corner/netlist.spice"
+    assert not any("$ROOT" in line for line in lines)
+    assert not any(line.strip().startswith("shell ") for line in lines)
+    assert any(line.strip().startswith("wrdata dac_edge.txt") for line in lines)
+
+
+def test_edge_deck_fails_without_the_bench(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        edge_deck(dict(header="h", netlist="n", root=str(tmp_path)))
