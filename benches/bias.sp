@@ -50,10 +50,11 @@ Rqbb qbb_s qbb 50
 Eo1b o1b 0 vddb 0 0.5
 Eo2b o2b 0 vddb 0 0.5
 
-* SUPPLY DIPS WITH EN HIGH (pd falls at 1 us, vdd falls from 10 to 11 us, returns from 16 to 17 us)
+* SUPPLY DIPS WITH EN HIGH (pd falls at 1 us, vdd falls from 20 to 21 us, returns from 26 to 27 us)
 * The power-down lines come from the sequencer's drivers, so pd stays low and pdb follows vdd.
+* DAC1's bypass has opened before the dip at every corner, so its gate is on the hold chain.
 .param vdip1=0.6 vdip2=1.2
-Vsc vddc_s 0 pwl(0 {vdd} 10u {vdd} 11u {vdip1} 16u {vdip1} 17u {vdd})
+Vsc vddc_s 0 pwl(0 {vdd} 20u {vdd} 21u {vdip1} 26u {vdip1} 27u {vdd})
 Vbc vddc_s vddc 0
 Vpdc pdc_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Bpdbc pdbc_s 0 V=v(vddc_s)*(1-v(pdc_s)/{vdd})
@@ -62,15 +63,17 @@ Rpdbc pdbc_s pdbc 50
 Xbc vddc 0 pdc pdbc ib1c ib2c id1c id2c vcmc okc bias
 XLB1c ib1c ib1c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLB2c ib2c ib2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xd1c vddc 0 pdc pdbc id1c qc qbc o1c o1c dac1
+Xd1c vddc 0 pdc pdbc id1c qc qbc o1pc o1nc dac1
 Xd2c vddc 0 pdc pdbc id2c qc qbc o2c o2c dac2
 Cvcmc vcmc 0 10p
 Rqc vddc_s qc 50
 Rqbc qbc 0 50
 Eo1c o1c 0 vddc 0 0.5
+Vo1pc o1pc o1c 0
+Vo1nc o1nc o1c 0
 Eo2c o2c 0 vddc 0 0.5
 
-Vsd vddd_s 0 pwl(0 {vdd} 10u {vdd} 11u {vdip2} 16u {vdip2} 17u {vdd})
+Vsd vddd_s 0 pwl(0 {vdd} 20u {vdd} 21u {vdip2} 26u {vdip2} 27u {vdd})
 Vbd vddd_s vddd 0
 Vpdd pdd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Bpdbd pdbd_s 0 V=v(vddd_s)*(1-v(pdd_s)/{vdd})
@@ -79,12 +82,14 @@ Rpdbd pdbd_s pdbd 50
 Xbd vddd 0 pdd pdbd ib1d ib2d id1d id2d vcmd okd bias
 XLB1d ib1d ib1d 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLB2d ib2d ib2d 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xd1d vddd 0 pdd pdbd id1d qd qbd o1d o1d dac1
+Xd1d vddd 0 pdd pdbd id1d qd qbd o1pd o1nd dac1
 Xd2d vddd 0 pdd pdbd id2d qd qbd o2d o2d dac2
 Cvcmd vcmd 0 10p
 Rqd vddd_s qd 50
 Rqbd qbd 0 50
 Eo1d o1d 0 vddd 0 0.5
+Vo1pd o1pd o1d 0
+Vo1nd o1nd o1d 0
 Eo2d o2d 0 vddd 0 0.5
 
 * R1 COPY (4 x res_high_po_0p69 L=52, 0.4 V across it)
@@ -98,8 +103,8 @@ XR1d r1c r1n 0 sky130_fd_pr__res_high_po_0p69 L=52
 .control
 set num_threads=1
 option method=gear
-save vdda vddb vddc vddd v(okc) v(okd) i(vo1pa) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb) v(vcma)
-tran 5n 30u 0 20n
+save vdda vddb vddc vddd v(okc) v(okd) i(vo1pa) i(vo1na) i(vo1pc) i(vo1nc) i(vo1pd) i(vo1nd) i(vba) i(vib1a) i(vib2a) i(vid1a) i(vid2a) i(vib1b) i(vid1b) i(vid2b) i(vr1n) v(oka) v(okb) v(vcma)
+tran 5n 46u 0 20n
 
 * SETTLED VALUES
 meas tran vddv avg v(vdda) from=0 to=1u > /dev/null
@@ -114,6 +119,12 @@ meas tran ib1r avg i(vib1b) from=26u to=30u > /dev/null
 meas tran id1r avg i(vid1b) from=26u to=30u > /dev/null
 meas tran id2r avg i(vid2b) from=26u to=30u > /dev/null
 meas tran o1p avg i(vo1pa) from=26u to=30u > /dev/null
+let dac1_diff_a = i(vo1pa) - i(vo1na)
+let dac1_diff_c = i(vo1pc) - i(vo1nc)
+let dac1_diff_d = i(vo1pd) - i(vo1nd)
+meas tran dac1_a avg dac1_diff_a from=42u to=46u > /dev/null
+meas tran dac1_c avg dac1_diff_c from=42u to=46u > /dev/null
+meas tran dac1_d avg dac1_diff_d from=42u to=46u > /dev/null
 meas tran vcm_run avg v(vcma) from=26u to=30u > /dev/null
 meas tran vcm_off avg v(vcma) from=2u to=4.9u > /dev/null
 
@@ -166,21 +177,23 @@ let r1 = 0.4/ir1
 
 * SUPPLY DIPS
 * A dip counts as failed when bias_ok never falls below half the momentary supply between the start
-* of the falling edge and the end of the rising edge, or when it is not high over the last 4 us.
+* of the falling edge and the end of the rising edge, or when it is not high from 9 to 13 us after
+* the rising edge. DAC1's differential current on each dip instance is read over the last 4 us,
+* after its bypass has closed and opened again, against the instance that saw no dip.
 let dipc = v(okc) - 0.5*v(vddc)
 let dipd = v(okd) - 0.5*v(vddd)
-meas tran dipc_min min dipc from=10u to=17u > /dev/null
-meas tran dipd_min min dipd from=10u to=17u > /dev/null
-meas tran okc_end min v(okc) from=26u to=30u > /dev/null
-meas tran okd_end min v(okd) from=26u to=30u > /dev/null
+meas tran dipc_min min dipc from=20u to=27u > /dev/null
+meas tran dipd_min min dipd from=20u to=27u > /dev/null
+meas tran okc_end min v(okc) from=36u to=40u > /dev/null
+meas tran okd_end min v(okd) from=36u to=40u > /dev/null
 meas tran t_okc when v(okc)=$&half rise=last > /dev/null
 meas tran t_okd when v(okd)=$&half rise=last > /dev/null
 let dip_failures = (dipc_min ge 0) + (dipd_min ge 0) + (okc_end lt 0.9*vddv) + (okd_end lt 0.9*vddv)
-let back_c = t_okc - 17u
+let back_c = t_okc - 27u
 if back_c < 0
   let back_c = 0
 end
-let back_d = t_okd - 17u
+let back_d = t_okd - 27u
 if back_d < 0
   let back_d = 0
 end
@@ -191,6 +204,12 @@ end
 let dip_ok_us = back*1e6
 let dip_ok_06_us = back_c*1e6
 let dip_ok_12_us = back_d*1e6
+let dac1_err_06 = 100*abs(dac1_c/dac1_a - 1)
+let dac1_err_12 = 100*abs(dac1_d/dac1_a - 1)
+let dip_dac1_err_pct = dac1_err_06
+if dac1_err_12 > dip_dac1_err_pct
+  let dip_dac1_err_pct = dac1_err_12
+end
 
 * FIGURES
 let start_us = worst*1e6
@@ -229,6 +248,9 @@ echo "dip_ok_us = $&dip_ok_us"
 echo "dip_ok_06_us = $&dip_ok_06_us"
 echo "dip_ok_12_us = $&dip_ok_12_us"
 echo "dip_failures = $&dip_failures"
+echo "dip_dac1_06_err_pct = $&dac1_err_06"
+echo "dip_dac1_12_err_pct = $&dac1_err_12"
+echo "dip_dac1_err_pct = $&dip_dac1_err_pct"
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -16,10 +16,12 @@ Cready ready 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.bias_ok) v(xdut.rst)
+* int1 is extracted, so DAC1's nets carry the flat names xdac_*. Its current is read as the drop
+* across the half sources' degeneration, which follows ng through the half-source bias.
+save v(vdd) v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.bias_ok) v(xdut.rst) v(xdut.idac1) v(xdut.xint1.xdac_ng) v(xdut.xint1.xdac_psp) v(xdut.xint1.xdac_psn)
 * ready is due 92 clocks after en and again 92 clocks after bias_ok returns, then 256 bits are judged
 tran 10n 147u
-wrdata dip.txt v(vdd) v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.bias_ok) v(xdut.rst)
+wrdata dip.txt v(vdd) v(en) v(ready) v(dout) v(vcm) v(xdut.q) v(xdut.bias_ok) v(xdut.rst) v(xdut.idac1) v(xdut.xint1.xdac_ng) v(xdut.xint1.xdac_psp) v(xdut.xint1.xdac_psn)
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -11,10 +11,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, RecordError, crossing_time,
                                 density, read_wrdata, sample_logic)
 
-NAMES = ["vdd", "en", "ready", "dout", "vcm", "q", "bias_ok", "rst"]
+NAMES = ["vdd", "en", "ready", "dout", "vcm", "q", "bias_ok", "rst", "iref", "ng", "psp", "psn"]
 DIP_START = 70e-6  # vdd starts to fall
 DIP_END = 77e-6  # vdd is back
 GUARD = 2e-9
+HELD = 10e-6  # DAC1 is read over this long before the dip and at the end of the record
 
 
 def edges_between(start, stop):
@@ -38,6 +39,22 @@ def judged_bits(record, vdd, ready_time, count):
     if not ready.all():
         raise RecordError(f"ready fell within the {count} judged bits after {ready_time * 1e6:.3f} us")
     return bits
+
+
+def window_mean(record, name, start, stop):
+    inside = (record["time"] >= start) & (record["time"] <= stop)
+    if inside.sum() < 10:
+        raise RecordError(f"fewer than 10 points of {name} from {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+    return float(np.mean(record[name][inside]))
+
+
+def dac1_reading(record, start, stop):
+    """DAC1's current as the drop across both half sources' degeneration, iref and ng, in a window."""
+    drop = sum(window_mean(record, "vdd", start, stop) - window_mean(record, name, start, stop)
+               for name in ("psp", "psn"))
+    if drop <= 0:
+        raise RecordError(f"no drop across DAC1's half sources from {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+    return drop, window_mean(record, "iref", start, stop), window_mean(record, "ng", start, stop)
 
 
 def main():
@@ -78,6 +95,14 @@ def main():
     clocks_from_bias = len(edges_between(bias_back, ready_back))
     clocks_from_en = len(edges_between(enable, ready_first))
 
+    # DAC1 AFTER THE DIP
+    # Its bypass has reopened long before the end of the record, so the end reads the held gate.
+    end = float(time[-1])
+    if end - HELD < bias_back + 15e-6:
+        raise RecordError(f"the record ends {1e6 * (end - bias_back):.1f} us after bias_ok returned, too soon for DAC1")
+    drop_before, iref_before, ng_before = dac1_reading(record, DIP_START - HELD, DIP_START)
+    drop_after, iref_after, ng_after = dac1_reading(record, end - HELD, end)
+
     print(f"ready_clocks = {clocks_from_en}")
     print(f"settled_density = {settled:.5f}")
     print(f"dip_ready_fall_us = {1e6 * (ready_fall - DIP_START):.4f}")
@@ -86,6 +111,9 @@ def main():
     print(f"dip_ready_clocks = {clocks_from_bias}")
     print(f"dip_density = {again:.5f}")
     print(f"dip_settle_err_pct = {100.0 * abs(again - settled):.4f}")
+    print(f"dip_dac1_err_pct = {100.0 * abs(drop_after / drop_before - 1):.4f}")
+    print(f"dip_iref_shift_mv = {1e3 * (iref_after - iref_before):.3f}")
+    print(f"dip_ng_shift_mv = {1e3 * (ng_after - ng_before):.3f}")
 
 
 if __name__ == "__main__":

@@ -79,10 +79,11 @@ module seq_reset_tb;
 
     // CONCRETE START STATES
     // The same supply ramp with en tied high, from each of the 128 counts that the counter can
-    // power up in. The other flops start unknown. Each must hold rst_int until bias_ok has passed
-    // its synchronizer and give the loop from the reset release to ready the N2 - N1 - 1 clocks
-    // that it has after a rising en.
+    // power up in. The other flops start unknown. Each must hold rst_int for the N1 - N0 clocks
+    // after bias_ok has passed its synchronizer that a rising en gives at the least, and give the
+    // loop from the reset release to ready the N2 - N1 - 1 clocks that it has after a rising en.
     localparam int STARTS = 128;
+    localparam int N0 = 12;
     localparam int N1 = 58;
     localparam int N2 = 90;
 
@@ -126,7 +127,7 @@ module seq_reset_tb;
 
     task automatic judge_starts();
         for (int k = 0; k < STARTS; k++) begin
-            if (release_clock[k] < 0 || ready_clock[k] < 0 || release_clock[k] < ok_clock + 2
+            if (release_clock[k] < 0 || ready_clock[k] < 0 || release_clock[k] < ok_clock + 2 + N1 - N0
                     || ready_clock[k] - release_clock[k] < N2 - N1 - 1) begin
                 unsafe = unsafe + 1;
                 $display("seq_reset: start count %0d: bias_ok at clock %0d, reset released at %0d, ready at %0d",

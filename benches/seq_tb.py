@@ -10,12 +10,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # every cell 1 ns. Nothing gives a flop an initial value, so unknown states stay unknown.
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 
-# bias_ok from en: the model's default (3 us, 15 clocks), 41 clocks, and 69 clocks, which is after
-# the count has stopped at 58 to wait for it
-BIAS_CASES = {
-    "bias_early": None,
-    "bias_late": 8e-6,
-    "bias_after_hold": 13.5e-6,
+# bias_ok from en and the start: 1 us (5 clocks, as the bias block), the model's default (3 us,
+# 15 clocks, just after the count has stopped at N0 = 12 to wait for it) and 41 clocks, then bias_ok
+# lost in the clock after the first bias_good, and en tied high from time zero
+CASES = {
+    "bias_early": (1e-6, "en_low"),
+    "bias_default": (None, "en_low"),
+    "bias_late": (8e-6, "en_low"),
+    "late_loss": (None, "late_loss"),
+    "en_high": (None, "en_high"),
 }
 SEED = 1
 
@@ -81,8 +84,8 @@ def main():
     # SELF-CHECKING BENCH AROUND THE MODEL
     image = compile_bench(folder, "seq_tb", ["benches/seq_tb.sv", "model/baudwake.sv", "rtl/seq.sv"])
     failures = 0
-    for case, t_bias_ok in BIAS_CASES.items():
-        command = ["vvp", "-n", image, f"+seed={SEED}"]
+    for case, (t_bias_ok, start) in CASES.items():
+        command = ["vvp", "-n", image, f"+seed={SEED}", f"+start={start}"]
         if t_bias_ok is not None:
             command.append(f"+t_bias_ok={t_bias_ok}")
         log_path = os.path.join(folder, f"seq_tb_{case}.log")

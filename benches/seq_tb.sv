@@ -7,7 +7,9 @@ module seq_tb;
     localparam real EN_DELAY = 70.0;    // en moves this long after a rising edge
     localparam int READY_CLOCKS = 92;   // rising edges from en to ready
     localparam int RELEASE_CLOCKS = 61; // rising edges from en to the integrator release
-    localparam int HOLD_COUNT = 58;     // edges after which a missing bias_ok stops the count
+    localparam int HOLD_COUNT = 12;     // edges after which a missing bias_ok stops the count
+    localparam int LATE_RELEASE = 47;   // edges from bias_good to the release on a late start
+    localparam int LATE_READY = 78;     // edges from bias_good to ready on a late start
     localparam int READY_LIMIT = 400;
     localparam int DROP_CLOCKS = 12;    // bias_ok held low while converting
     localparam int DROP_GRACE = 2;      // edges that ready and rst_int may take to follow the loss
@@ -24,6 +26,12 @@ module seq_tb;
     real t_bias_ok;
 
     initial if ($value$plusargs("t_bias_ok=%f", t_bias_ok)) dut.analog.t_bias_ok = t_bias_ok;
+
+    // +start=en_high ties en high from time zero; +start=late_loss drops bias_ok in the clock after
+    // the first bias_good. Either way the sequencer must take the late start.
+    string start = "en_low";
+
+    initial void'($value$plusargs("start=%s", start));
 
     initial begin
         #20.5;
@@ -66,6 +74,13 @@ module seq_tb;
         return bias_edges > HOLD_COUNT ? bias_edges - HOLD_COUNT : 0;
     endfunction
 
+    // LATE START
+    // Tracked from the start of a late-start case until ready has been high for a while.
+    logic late_start = 1'b0;
+    integer good_edges = -1;            // edges since bias_good rose, -1 until it does
+
+    always @(posedge dut.sequencer.bias_good) if (late_start && !bias_lost && good_edges < 0) good_edges = 0;
+
     // LEVELS AFTER EACH RISING EDGE
     logic cmp_seen = 1'b0;
 
@@ -79,6 +94,7 @@ module seq_tb;
         edges = edges + 1;
         if (lost_edges >= 0) lost_edges = lost_edges + 1;
         if (return_edges >= 0) return_edges = return_edges + 1;
+        if (good_edges >= 0) good_edges = good_edges + 1;
         #(PERIOD / 4);
 
         if (en !== 1'b1) begin
@@ -91,6 +107,15 @@ module seq_tb;
                 fail($sformatf("rst_int is %b %0d clocks after bias_ok was lost", dut.rst_int, lost_edges));
             if (lost_edges >= DROP_GRACE && ready !== 1'b0)
                 fail($sformatf("ready is %b %0d clocks after bias_ok was lost", ready, lost_edges));
+        end else if (late_start) begin
+            want_reset = good_edges < 0 || good_edges < LATE_RELEASE;
+            want_ready = good_edges >= LATE_READY;
+            if (dut.rst_int !== want_reset)
+                fail($sformatf("rst_int is %b at clock %0d after bias_good on a late start", dut.rst_int, good_edges));
+            if (ready !== want_ready)
+                fail($sformatf("ready is %b at clock %0d after bias_good on a late start", ready, good_edges));
+            if (good_edges > LATE_RELEASE && !cmp_seen)
+                fail($sformatf("no comparator clock at clock %0d after bias_good on a late start", good_edges));
         end else if (return_edges >= 0) begin
             want_reset = return_edges < RELEASE_CLOCKS;
             want_ready = return_edges >= READY_CLOCKS;
@@ -161,6 +186,30 @@ module seq_tb;
         return_edges = -1;
     endtask
 
+    // bias_ok is lost before bias_seen can be set, so the sequencer sees a late start on its return.
+    task automatic drop_first_bias_good();
+        late_start = 1'b1;
+        @(posedge dut.sequencer.bias_good);
+        #(EN_DELAY);
+        force dut.sequencer.bias_ok = 1'b0;
+        bias_lost = 1'b1;
+        lost_edges = 0;
+        repeat (DROP_CLOCKS) @(posedge clk);
+        #(EN_DELAY);
+        release dut.sequencer.bias_ok;
+        if (dut.sequencer.bias_ok !== 1'b1) fail("bias_ok did not return after its release");
+        bias_lost = 1'b0;
+        lost_edges = -1;
+        good_edges = -1;
+    endtask
+
+    task automatic end_late_start();
+        while (good_edges < LATE_READY + 20 && edges < READY_LIMIT) @(posedge clk);
+        if (good_edges < 0) fail("bias_good never rose on the late start");
+        late_start = 1'b0;
+        good_edges = -1;
+    endtask
+
     task automatic wait_ready();
         while (ready !== 1'b1 && edges < READY_LIMIT) @(posedge clk);
         if (ready !== 1'b1) fail($sformatf("ready did not rise within %0d clocks", READY_LIMIT));
@@ -169,13 +218,26 @@ module seq_tb;
     initial begin
         $timeformat(-9, 1, " ns", 12);
 
-        // en starts unknown and falls after time zero, so that the flops see their clear
-        #1 en = 1'b0;
-        repeat (8) @(posedge clk);
+        if (start == "en_high") begin
+            // en tied high: the flops start unknown and see no clear
+            late_start = 1'b1;
+            #1 en = 1'b1;
+            end_late_start();
+        end else begin
+            // en starts unknown and falls after time zero, so that the flops see their clear
+            #1 en = 1'b0;
+            repeat (8) @(posedge clk);
 
-        // wake-up
-        move_en(1'b1);
-        wait_ready();
+            // wake-up
+            move_en(1'b1);
+            if (start == "late_loss") begin
+                drop_first_bias_good();
+                end_late_start();
+            end else begin
+                if (start != "en_low") fail($sformatf("unknown start %s", start));
+                wait_ready();
+            end
+        end
         repeat (150) @(posedge clk);
 
         // bias_ok lost while converting, then back

@@ -1,5 +1,6 @@
 // Wake-up sequencer: enable synchronizer, reset release, ready and the comparator clock.
 module seq #(
+    parameter int N0 = 12,  // count at which a wake-up without bias_good waits
     parameter int N1 = 58,  // last count with the integrators shorted
     parameter int N2 = 90   // count at which ready rises
 ) (
@@ -15,8 +16,8 @@ module seq #(
     output logic ready
 );
 
-    if (!(0 < N1 && N1 < N2 && N2 < 128)) begin : g_bad_counts
-        $error("seq needs 0 < N1 < N2 < 128");
+    if (!(0 < N0 && N0 < N1 && N1 < N2 && N2 < 128)) begin : g_bad_counts
+        $error("seq needs 0 < N0 < N1 < N2 < 128");
     end
 
     // POWER-DOWN LINES
@@ -78,10 +79,12 @@ module seq #(
     // WAKE-UP COUNTER
     logic [6:0] count;
 
-    // Until bias_good the count runs up to N1 and waits there. A count at or above N1, which only a
-    // supply ramp with en tied high can leave, is set to N1 at once, and so is an unknown one in
-    // simulation, because the wait is the branch that the comparison does not select. After a loss
-    // of bias_ok the count is held at zero, so the wake-up starts again when bias_ok returns.
+    // Until bias_good the count runs up to N0 and waits there, so the integrators are released no
+    // sooner than N1 - N0 clocks after bias_good on every path: a late bias, a supply ramp with en
+    // tied high, or a bias_ok lost before bias_seen was set. A count above N0, which only a supply
+    // ramp can leave, is set to N0 at once, and so is an unknown one in simulation, because the
+    // wait is the branch that the comparison does not select. After a loss of bias_ok that the
+    // sequencer has seen, the count is held at zero, so the wake-up starts again when bias_ok returns.
     always_ff @(posedge run_clk or negedge en) begin
         if (!en)
             count <= '0;
@@ -90,10 +93,10 @@ module seq #(
                 count <= count + 7'd1;
         end else if (bias_seen)
             count <= '0;
-        else if (count < 7'(N1))
+        else if (count < 7'(N0))
             count <= count + 7'd1;
         else
-            count <= 7'(N1);
+            count <= 7'(N0);
     end
 
     // INTEGRATOR RESET AND READY

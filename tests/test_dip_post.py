@@ -35,7 +35,10 @@ def write_record(folder, ready_through_dip=False):
     bits = np.where(time < 80e-6, (index % 4 != 0).astype(float), 1.0)
     q = VDD * bits
     vcm = vdd / 2
-    columns = [vdd, en, ready, q, vcm, q, bias_ok, step(time, [])]
+    iref = np.full_like(time, 0.75)
+    ng = np.where(time < 100e-6, 0.75, 0.7503)
+    psp = vdd - np.where(time < 100e-6, 0.2, 0.201)
+    columns = [vdd, en, ready, q, vcm, q, bias_ok, step(time, []), iref, ng, psp, psp]
     table = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(os.path.join(folder, "dip.txt"), table)
 
@@ -61,6 +64,8 @@ def test_known_record(tmp_path):
     assert abs(found["dip_ready_fall_us"] - 0.3) < 0.01
     assert abs(found["dip_settle_err_pct"] - 100 * (1 - settled)) < 1.0
     assert found["dip_ready_clocks"] == round((95e-6 - 77.6e-6) / PERIOD)
+    assert abs(found["dip_dac1_err_pct"] - 0.5) < 1e-3
+    assert abs(found["dip_ng_shift_mv"] - 0.3) < 1e-3
 
 
 def test_ready_held_through_the_dip_fails(tmp_path):

@@ -484,3 +484,38 @@ and seq_check keep the whole cell netlist.
   0.994 uA at tt in 127 s of CPU against 267 s. Run M, with both changes and no other simulation on
   the machine, still took 47.0 minutes and 215.5 minutes, because the same decks took up to 20 %
   more CPU a run than in run L, so the budget stays open (signoff/pending, ci-time).
+
+## Late bias_ok and DAC1 after a dip
+
+The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the schematic
+(runs/bias_dac1_dip.md) and the top-level power-up and dip runs named below.
+
+- **Release three clocks after a late bias_ok (the design review, Review of the core at its edges,
+  R21).** The count waited for bias_good at N1, so a bias_ok that came after the count had parked
+  there, as on a supply ramp with en tied high or after a loss within a clock of bias_good, released
+  the integrators three clocks after bias_ok and gave ready 34 clocks after it. The count now waits
+  at N0 = 12, so the release comes 47 clocks after bias_good and ready 78 clocks after it on every
+  late path, and a wake-up whose bias_good arrives by count 12 (bias_ok up to 2.4 us after en)
+  still gives ready 92 clocks after en. The real bias reaches bias_ok 0.7 to 1.2 us after en, and
+  seq_check's 2 us gives 92 clocks (seq_check at tt, 166.6 s of user CPU). The price is that a
+  bias_ok later than 2.4 us delays ready one clock for each clock of lateness, where N1 covered about
+  11 us before. seq_tb now runs bias_ok at 1 us, 3 us and 41 clocks, a loss forced in the clock after the
+  first bias_good and a power-up with en tied high, and checks the release at 47 and ready at 78
+  clocks after bias_good on both late starts (0 failures; 266 on the sequencer of 4d8e7ba). The
+  reset test's sweep of the 128 power-up counts now also counts a release sooner than N1 - N0
+  clocks after bias_ok has passed its synchronizer as unsafe (0 here, 128 on 4d8e7ba).
+- **DAC1's held gate dragged by a dip (R17).** The bias bench's dips came 9 us after pd, before
+  DAC1's bypass had opened, so they could not see the hold. With the dips moved to 20 us, DAC1 on
+  the bias block of 4d8e7ba ended the ff_hot run 75 % low after the 0.6 V dip and 3.4 % low after
+  the 1.2 V dip, because its loss detector never fired and the gate, left on the hold chain, had
+  followed iref down. The bias now holds a latch, seen, set by bias_ok and cleared by pd, and pulls
+  idac1 to vss while seen is high and bias_ok is low, so every loss of bias_ok after the first start
+  closes DAC1's bypass and restarts its timer, as the sequencer restarts its wake-up. The pull-down
+  is gated by bias_ok, which the running detector and the supply check both clear, so a dip that
+  the supply check sees restarts DAC1 even where the core survives it. A pull-down on the running
+  detector alone was not simulated. DAC1 then reads within
+  0.010, 0.027 and 0.012 % of the undipped instance at tt, ss_cold and ff_hot. The first start is
+  untouched, since seen is low until bias_ok first rises, and drawn int1 is unchanged.
+- **bias_ok on the ramp.** With the latch, the largest bias_ok below vdd = 1.2 V on the supply ramp
+  rose to 0.243, 0.369 and 0.063 V at tt, ss_cold and ff_hot (from 0.156, 0.243 and 0.036 V). No row
+  reads it, and where on the ramp it peaks has not been read.
