@@ -1,6 +1,6 @@
 CONFIG := signoff/baudwake.toml
 
-.PHONY: all build check layout plot mod noise dac1_hold crossings model_ideal flow datasheet linearity model_crossing cpu_top dip signoff clean
+.PHONY: all build check layout plot mod noise dac1_hold crossings model_ideal flow datasheet linearity model_crossing cpu_top dip powerup signoff clean
 
 all: build
 
@@ -95,6 +95,14 @@ dip: build benches/dip_steps.spice
 	{ echo "# Supply dip at ss_cold"; echo; \
 	  echo "Written by make dip: signoff sim $(CONFIG) dip --corner ss_cold, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks rtl benches || echo ' with changes in the working tree'), $$(date -u +%F)."; \
 	  echo; echo '```'; cat build/dip_ss_cold.txt; echo '```'; } > runs/dip_ss_cold.txt
+
+# The top level powered up with en tied high, at tt (runs/powerup_tt.md)
+powerup: build
+	mkdir -p runs
+	signoff sim $(CONFIG) powerup --corner tt --out build/powerup_tt > build/powerup_tt.txt
+	{ echo "# Power-up with en tied high at tt"; echo; \
+	  echo "Written by make powerup: signoff sim $(CONFIG) powerup --corner tt, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks rtl benches || echo ' with changes in the working tree'), $$(date -u +%F)."; \
+	  echo; echo '```'; cat build/powerup_tt.txt; echo '```'; } > runs/powerup_tt.md
 
 # The sequencer through the stock OpenROAD flow, as the seq_flow bench runs it
 flow:
