@@ -495,10 +495,10 @@ The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the 
   there, as on a supply ramp with en tied high or after a loss within a clock of bias_good, released
   the integrators three clocks after bias_ok and gave ready 34 clocks after it. The count now waits
   at N0 = 12, so the release comes 47 clocks after bias_good and ready 78 clocks after it on every
-  late path, and a wake-up whose bias_good arrives by count 12 (bias_ok up to 2.4 us after en)
+  late path, and a wake-up whose bias_good arrives by count 12 (bias_ok by the 12th clock after en)
   still gives ready 92 clocks after en. The real bias reaches bias_ok 0.7 to 1.2 us after en, and
   seq_check's 2 us gives 92 clocks (seq_check at tt, 166.6 s of user CPU). The price is that a
-  bias_ok later than 2.4 us delays ready one clock for each clock of lateness, where N1 covered about
+  bias_ok later than that delays ready one clock for each clock of lateness, where N1 covered about
   11 us before. seq_tb now runs bias_ok at 1 us, 3 us and 41 clocks, a loss forced in the clock after the
   first bias_good and a power-up with en tied high, and checks the release at 47 and ready at 78
   clocks after bias_good on both late starts (0 failures; 266 on the sequencer of 4d8e7ba). The
