@@ -169,6 +169,15 @@ meas tran t_ok_ramp when v(okb)=$&half rise=last > /dev/null
 meas tran vdd_ok find v(vddb) at=$&t_ok_ramp > /dev/null
 meas tran t_low when v(vddb)=1.2 > /dev/null
 meas tran ok_low max v(okb) from=0 to=$&t_low > /dev/null
+* the same as a fraction of the momentary supply once vdd is above 0.4 V, where the logic switches
+let ok_frac = (v(okb)/(v(vddb) + 1e-3))*(v(vddb) gt 0.4)
+meas tran ok_low_frac max ok_frac from=0 to=$&t_low > /dev/null
+let frac_near = 0.99*ok_low_frac
+meas tran t_frac when ok_frac=$&frac_near rise=1 > /dev/null
+meas tran vdd_frac find v(vddb) at=$&t_frac > /dev/null
+* and above 0.6 V
+let ok_frac_06 = ok_frac*(v(vddb) gt 0.6)
+meas tran ok_low_frac_06 max ok_frac_06 from=0 to=$&t_low > /dev/null
 let okramp = t_ok_ramp - 10u
 if okramp < 0
   let okramp = 0
@@ -244,6 +253,9 @@ echo "vcm_err_mv = $&vcm_err_mv"
 echo "vcm_pd_mv = $&vcm_pd_mv"
 echo "vdd_ok_v = $&vdd_ok"
 echo "ok_low_max_v = $&ok_low"
+echo "ok_low_max_frac = $&ok_low_frac"
+echo "ok_low_frac_vdd_v = $&vdd_frac"
+echo "ok_low_max_frac_06 = $&ok_low_frac_06"
 echo "dip_ok_us = $&dip_ok_us"
 echo "dip_ok_06_us = $&dip_ok_06_us"
 echo "dip_ok_12_us = $&dip_ok_12_us"

@@ -517,5 +517,9 @@ The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the 
   0.010, 0.027 and 0.012 % of the undipped instance at tt, ss_cold and ff_hot. The first start is
   untouched, since seen is low until bias_ok first rises, and drawn int1 is unchanged.
 - **bias_ok on the ramp.** With the latch, the largest bias_ok below vdd = 1.2 V on the supply ramp
-  rose to 0.243, 0.369 and 0.063 V at tt, ss_cold and ff_hot (from 0.156, 0.243 and 0.036 V). No row
-  reads it, and where on the ramp it peaks has not been read.
+  rose to 0.243, 0.369 and 0.063 V at tt, ss_cold and ff_hot (from 0.156, 0.243 and 0.036 V). Read
+  against the momentary supply, it peaks at 0.49 of vdd at vdd = 0.40 V at tt and ss_cold and stays
+  below 0.1 % above 0.4 V at ff_hot. Above 0.6 V it is 0.32 of vdd at tt but still 0.49 at ss_cold,
+  so a synchronizer at ss_cold may take it for a high. The sequencer clears bias_good, sets rst_int
+  and clears ready as soon as bias_ok is low again, so such a high would not release the
+  integrators, but no ss_cold power-up has been run. No row reads these figures.
