@@ -85,16 +85,18 @@ linearity: build
 	python3 scripts/linearity.py --report $(LINEARITY_OUT)/spec/linearity/tt runs/linearity_tt.md \
 	  "Run by make linearity LINEARITY_RUNS=$(LINEARITY_RUNS) (signoff sim $(CONFIG) linearity --corner tt) on $$(git describe --always --dirty)."
 
-# A supply dip to 0.6 V with en high at the top level, at ss_cold (runs/dip_ss_cold.txt, read in runs/dip_ss_cold.md)
+# A supply dip to 0.6 V with en high at the top level, at ss_cold unless DIP_CORNER is set
+# (runs/dip_CORNER.txt, read in runs/dip_CORNER.md)
+DIP_CORNER ?= ss_cold
 benches/dip_steps.spice: scripts/start_steps.py
 	python3 scripts/start_steps.py return $@
 
 dip: build benches/dip_steps.spice
 	mkdir -p runs
-	signoff sim $(CONFIG) dip --corner ss_cold --out build/dip_ss_cold > build/dip_ss_cold.txt
-	{ echo "# Supply dip at ss_cold"; echo; \
-	  echo "Written by make dip: signoff sim $(CONFIG) dip --corner ss_cold, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks rtl benches || echo ' with changes in the working tree'), $$(date -u +%F)."; \
-	  echo; echo '```'; cat build/dip_ss_cold.txt; echo '```'; } > runs/dip_ss_cold.txt
+	signoff sim $(CONFIG) dip --corner $(DIP_CORNER) --out build/dip_$(DIP_CORNER) > build/dip_$(DIP_CORNER).txt
+	{ echo "# Supply dip at $(DIP_CORNER)"; echo; \
+	  echo "Written by make dip: signoff sim $(CONFIG) dip --corner $(DIP_CORNER), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks rtl benches || echo ' with changes in the working tree'), $$(date -u +%F)."; \
+	  echo; echo '```'; cat build/dip_$(DIP_CORNER).txt; echo '```'; } > runs/dip_$(DIP_CORNER).txt
 
 # The top level powered up with en tied high, at tt (runs/powerup_tt.md)
 powerup: build
