@@ -32,3 +32,18 @@ seq_check tt: ready_clocks=92, rst_release_clocks=61, rst_int_pd=1, clk_cmp_pd_t
 seq_tb checks every clock against its expectation: ready 92 clocks after en with bias_ok at 1 us
 (5 clocks), and one clock later for each clock that bias_ok comes after the 12th (95 clocks at 3 us,
 121 at 41 clocks); on both late starts the release at 47 and ready at 78 clocks after bias_good.
+
+## Three corners
+
+`signoff sim signoff/baudwake.toml seq_check --corner C --out build/seq_check_C` on 498bb77, whose
+rtl/seq.sv is that of b2cae17, and seq_tb again on the same sequencer (0 failures, 0 unknown
+outputs, 0 unsafe start counts). The planted fault seq_ready_early, applied to a copy of b2cae17 (the same
+sequencer), still gives 15 failures in seq_tb and 128 unsafe start counts.
+
+| corner | ready_clocks | rst_release_clocks | rst_int_pd | clk_cmp_pd_toggles | ipd_ua | dout_errors | user CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt | 92 | 61 | 1 | 0 | 0.04809 | 0 | 186.1 |
+| ss_cold | 92 | 61 | 1 | 0 | 0.04024 | 0 | 238.4 |
+| ff_hot | 92 | 61 | 1 | 0 | 0.18144 | 0 | 197.1 |
+
+The rows ready_count, rst_int_in_pd and cmp_clock_in_pd are met at every corner.
