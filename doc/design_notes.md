@@ -516,6 +516,15 @@ The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the 
   detector alone was not simulated. DAC1 then reads within
   0.010, 0.027 and 0.012 % of the undipped instance at tt, ss_cold and ff_hot. The first start is
   untouched, since seen is low until bias_ok first rises, and drawn int1 is unchanged.
+- **Power-up with en tied high.** The whole macro on the co-simulated sequencer, with vdd ramped
+  from 0 to 1.8 V in 10 us and en tied to it, saw bias_ok rise at 8.09 us (vdd = 1.456 V), released
+  the integrators 49 clocks and raised ready 80 clocks after it, which is 47 and 78 clocks after
+  bias_good as in seq_tb. DAC1's bypass had opened 4.15 us before ready, and the first 256 bits
+  after ready lay within 0.012 % FS of the next 256 (runs/powerup_tt.md, 1100.6 s of user CPU).
+- **Top-level dips.** At tt the 0.6 V dip pulled bias_ok low, ready came back 92 clocks after
+  bias_ok, the density after it lay within 0.073 % FS of the settled one and DAC1's current ended
+  0.137 % below its level before the dip (runs/dip_tt.md, 4768.6 s of user CPU). The residue is
+  the held gate, which sampled iref 0.7 mV lower than before the dip.
 - **bias_ok on the ramp.** With the latch, the largest bias_ok below vdd = 1.2 V on the supply ramp
   rose to 0.243, 0.369 and 0.063 V at tt, ss_cold and ff_hot (from 0.156, 0.243 and 0.036 V). Read
   against the momentary supply, it peaks at 0.49 of vdd at vdd = 0.40 V at tt and ss_cold and stays
