@@ -513,3 +513,51 @@ and seq_check keep the whole cell netlist.
   0.994 uA at tt in 127 s of CPU against 267 s. Run M, with both changes and no other simulation on
   the machine, still took 47.0 minutes and 215.5 minutes, because the same decks took up to 20 %
   more CPU a run than in run L, so the budget stays open (signoff/pending, ci-time).
+
+## Late bias_ok and DAC1 after a dip
+
+The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the schematic
+(runs/bias_dac1_dip.md) and the top-level power-up and dip runs named below.
+
+- **Release three clocks after a late bias_ok (the design review, Review of the core at its edges,
+  R21).** The count waited for bias_good at N1, so a bias_ok that came after the count had parked
+  there, as on a supply ramp with en tied high or after a loss within a clock of bias_good, released
+  the integrators three clocks after bias_ok and gave ready 34 clocks after it. The count now waits
+  at N0 = 12, so the release comes 47 clocks after bias_good and ready 78 clocks after it on every
+  late path, and a wake-up whose bias_good arrives by count 12 (bias_ok by the 12th clock after en)
+  still gives ready 92 clocks after en. The real bias reaches bias_ok 0.7 to 1.2 us after en, and
+  seq_check's 2 us gives 92 clocks (seq_check at tt, 166.6 s of user CPU). The price is that a
+  bias_ok later than that delays ready one clock for each clock of lateness, where N1 covered about
+  11 us before. seq_tb now runs bias_ok at 1 us, 3 us and 41 clocks, a loss forced in the clock after the
+  first bias_good and a power-up with en tied high, and checks the release at 47 and ready at 78
+  clocks after bias_good on both late starts (0 failures; 266 on the sequencer of 4d8e7ba). The
+  reset test's sweep of the 128 power-up counts now also counts a release sooner than N1 - N0
+  clocks after bias_ok has passed its synchronizer as unsafe (0 here, 128 on 4d8e7ba).
+- **DAC1's held gate dragged by a dip (R17).** The bias bench's dips came 9 us after pd, before
+  DAC1's bypass had opened, so they could not see the hold. With the dips moved to 20 us, DAC1 on
+  the bias block of 4d8e7ba ended the ff_hot run 75 % low after the 0.6 V dip and 3.4 % low after
+  the 1.2 V dip, because its loss detector never fired and the gate, left on the hold chain, had
+  followed iref down. The bias now holds a latch, seen, set by bias_ok and cleared by pd, and pulls
+  idac1 to vss while seen is high and bias_ok is low, so every loss of bias_ok after the first start
+  closes DAC1's bypass and restarts its timer, as the sequencer restarts its wake-up. The pull-down
+  is gated by bias_ok, which the running detector and the supply check both clear, so a dip that
+  the supply check sees restarts DAC1 even where the core survives it. A pull-down on the running
+  detector alone was not simulated. DAC1 then reads within
+  0.010, 0.027 and 0.012 % of the undipped instance at tt, ss_cold and ff_hot. The first start is
+  untouched, since seen is low until bias_ok first rises, and drawn int1 is unchanged.
+- **Power-up with en tied high.** The whole macro on the co-simulated sequencer, with vdd ramped
+  from 0 to 1.8 V in 10 us and en tied to it, saw bias_ok rise at 8.09 us (vdd = 1.456 V), released
+  the integrators 49 clocks and raised ready 80 clocks after it, which is 47 and 78 clocks after
+  bias_good as in seq_tb. DAC1's bypass had opened 4.15 us before ready, and the first 256 bits
+  after ready lay within 0.012 % FS of the next 256 (runs/powerup_tt.md, 1100.6 s of user CPU).
+- **Top-level dips.** At tt the 0.6 V dip pulled bias_ok low, ready came back 92 clocks after
+  bias_ok, the density after it lay within 0.073 % FS of the settled one and DAC1's current ended
+  0.137 % below its level before the dip (runs/dip_tt.md, 4768.6 s of user CPU). The residue is
+  the held gate, which sampled iref 0.7 mV lower than before the dip.
+- **bias_ok on the ramp.** With the latch, the largest bias_ok below vdd = 1.2 V on the supply ramp
+  rose to 0.243, 0.369 and 0.063 V at tt, ss_cold and ff_hot (from 0.156, 0.243 and 0.036 V). Read
+  against the momentary supply, it peaks at 0.49 of vdd at vdd = 0.40 V at tt and ss_cold and stays
+  below 0.1 % above 0.4 V at ff_hot. Above 0.6 V it is 0.32 of vdd at tt but still 0.49 at ss_cold,
+  so a synchronizer at ss_cold may take it for a high. The sequencer clears bias_good, sets rst_int
+  and clears ready as soon as bias_ok is low again, so such a high would not release the
+  integrators, but no ss_cold power-up has been run. No row reads these figures.
