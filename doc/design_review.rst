@@ -280,8 +280,8 @@ Review of the core at its edges
 -------------------------------
 
 A reading of the core at its edges (fd9bd5a, with CI run K) added R15 to R21 and three smaller
-points. R18 and R19 are closed here; the others stand open in signoff/pending until their parts are
-built.
+points. Each is now closed by a part and a test or run, named below; what still stands open is in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -292,19 +292,37 @@ built.
      - Severity
      - Fix
      - Covered by
-   * - R15, R16
-     - DAC1's rising and falling bit changes carry different charge, an even-order error that the
-       model lacks and that mid_scale, which allows c2 up to 0.01, cannot see.
+   * - R15
+     - DAC1's rising and falling bit changes carried different charge, an even-order error that the
+       model lacked. The dac_edge bench read DAC1's change term at +0.034, +0.065 and +0.020 % of a
+       full-scale clock's charge at tt, ss_cold and ff_hot on the old comparator (run A2 in
+       runs/dac_edge.md).
      - serious
-     - An edge-charge bench of each DAC with rows of our own, mended switch drives and the
-       measured edge charge in the model.
-     - open (signoff/pending, dac-edge-charge and linearity-hd2)
+     - One retiming register per side of the SR latch, outputs that fall only after the other has
+       risen (one switch of each DAC pair on through every change) and dout's flop on its own tap
+       (qd). The model adds each DAC's charge at a rising and at a falling change from the same
+       deck, run among the model bench's block runs at the corner.
+     - rows dac1_edge (at most 0.01 %) and dac2_edge (at most 0.1 %) at every corner, read from the
+       model bench's edge run; runs/dac_edge.md (run E: DAC1 at most 0.0002 %, DAC2 at most
+       0.0014 %); the model's edge term in tests/test_model_run.py; make linearity on the mended
+       loop (runs/linearity_tt.md); the transistor sine run at tt (runs/sine_tt.md, on the old
+       comparator only, see signoff/pending)
+   * - R16
+     - mid_scale cannot see an even-order error that breaks the specification.
+     - serious
+     - The edge-charge rows guard the mechanism, and mid_scale's about text says that it catches
+       gross bows only.
+     - rows dac1_edge and dac2_edge; mid_scale's about text in signoff/baudwake.toml
    * - R17
-     - DAC1's held gate after a supply dip at tt and ff_hot is read by no bench.
+     - DAC1's held gate after a supply dip at tt and ff_hot was read by no bench, and a 0.6 V dip at
+       ff_hot left DAC1 75 % low at the end of the bias bench's run.
      - serious
-     - Restart DAC1's timer from the bias's own loss signal and run the top-level dip at every
-       corner.
-     - open (signoff/pending, dip-corners, whose text now says what its runs read)
+     - A latch in the bias, set by bias_ok and cleared by pd, pulls idac1 low while bias_ok is lost,
+       so DAC1's own loss detector restarts its bypass timer. The top-level dip runs at any corner
+       (make dip DIP_CORNER=...).
+     - row dip_dac1 on the bias bench at every corner (DAC1 within 0.027 % after both dips,
+       runs/bias_dac1_dip.md); the top-level dip at tt (runs/dip_tt.md) and ff_hot
+       (runs/dip_ff_hot.md) beside ss_cold (runs/dip_ss_cold.md)
    * - R18
      - The top-level transients cost too much for a smaller machine, and mod ran three ngspice
        runs a worker.
@@ -329,18 +347,28 @@ built.
      - tests/test_int1_layout.py in make check: int1 drawn under PYTHONHASHSEED 1 and 2 gives the
        same shapes on every layer
    * - R20
-     - The comparator leaks 2.78 uA in power-down at ff_hot.
+     - The comparator leaked 2.78 uA in power-down at ff_hot.
      - moderate
-     - A power-down header or foot on cmp with q and qb parked.
-     - open (signoff/pending, pd-stretch)
+     - The comparator runs from its own rail behind a high-threshold PMOS header (W = 200 um),
+       clamped to vss in power-down with q and qb held low.
+     - pd at ff_hot at -0.8, 0 and +0.8 V (rows pd_current and pd_stretch, 1.07 uA) and pd_parts
+       at ff_hot (comparator 19 nA), runs/cmp_pd.md; the wake run's park, release and first 64
+       clocks judged by scripts/cmp_release.py (tests/test_cmp_release.py)
    * - R21
-     - A bias_ok that comes after the count has parked at N1 gives ready 34 clocks after it.
+     - A bias_ok that came after the count had parked at N1 gave ready 34 clocks after it.
      - moderate
-     - Release the integrators no sooner than a fixed count after bias_good in every path.
-     - open (signoff/pending, late-bias-ok)
+     - Until bias_good the count waits at N0 = 12, so the integrators are released 47 clocks and
+       ready rises 78 clocks after a late bias_good on every path, and 92 clocks after en when the
+       bias is on time.
+     - seq_tb with bias_ok at 1 us, 3 us and 41 clocks, a loss in the clock after bias_good and a
+       power-up with en tied high (runs/seq_late_start.md); seq_check at every corner; the
+       top-level power-up with en tied high at tt (make powerup, runs/powerup_tt.md)
 
 Smaller points from the same reading:
 
-- The README's table of results now follows the block diagram, and the list of runs follows the
-  table.
-- cmp's driver comments and the single threshold of scripts/linearity.py are not yet changed.
+- The README's table of results follows the block diagram, and the list of runs follows the table.
+- cmp's driver comments say what q and qb drive (two switch gates, DAC1 W = 2 and DAC2 W = 1, and
+  50 fF of wire), and the cmp bench and the model's comparator deck load them with exactly that.
+- scripts/linearity.py reads c2 and c3 against one threshold of three standard errors
+  (RESOLVED_SIGMAS), as its report of the mended loop in runs/linearity_tt.md shows. No test reads
+  the threshold itself.

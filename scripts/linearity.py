@@ -152,14 +152,16 @@ def analyse(results):
     worst, rms = window_resolution()
     cubic, _ = fit(levels, densities, 3)
     ideal_cubic, _ = fit(levels, ideal, 3)
-    sigma_c2, sigma_c3, floor_hd2, floor_dbc = cubic_floor_dbc(levels, rms, amplitude)
     x = np.asarray(levels) / FULL_SCALE_V
     residual = np.asarray(densities) - np.polyval(cubic[::-1], x)
+    residual_rms = float(np.sqrt(np.sum(residual ** 2) / (len(levels) - 4)))
+    # the transistor run's own scatter about its cubic sets the standard errors where it is the larger
+    sigma_c2, sigma_c3, floor_hd2, floor_dbc = cubic_floor_dbc(levels, max(rms, residual_rms), amplitude)
     return dict(levels=levels, densities=densities, ideal=ideal, inl=inl_pct(levels, densities),
                 ideal_inl=inl_pct(levels, ideal), cubic=cubic, ideal_cubic=ideal_cubic,
                 harmonics=harmonics_dbc(cubic, amplitude), ideal_harmonics=harmonics_dbc(ideal_cubic, amplitude),
                 window_worst=worst, window_rms=rms, sigma_c2=sigma_c2, sigma_c3=sigma_c3, floor_hd2=floor_hd2,
-                floor_dbc=floor_dbc, residual_rms=float(np.sqrt(np.sum(residual ** 2) / (len(levels) - 4))))
+                floor_dbc=floor_dbc, residual_rms=residual_rms)
 
 
 def print_figures(figures):
@@ -176,6 +178,15 @@ def print_figures(figures):
 
 def dbc_text(value):
     return "none" if value < -200 else f"{value:.1f} dBc"
+
+
+def scatter_text(figures):
+    """Which scatter sets the standard errors: the window's own or the transistor run's about its cubic."""
+    ratio = figures["residual_rms"] / figures["window_rms"]
+    if ratio <= 1.0:
+        return "within the window's own rms error, which therefore sets the standard errors."
+    return (f"{ratio:.1f} times the window's own rms error, so that scatter, and not the window's, sets the "
+            "standard errors.")
 
 
 def write_report(path, figures, results, source):
@@ -216,12 +227,13 @@ def write_report(path, figures, results, source):
         f"{100 * figures['window_worst']:.3f} % FS of its input at worst and {100 * figures['window_rms']:.3f} % FS rms. "
         "At the nine levels themselves, all multiples of 7/32 FS, it is exact, so the ideal column shows no "
         "error and the floor comes from the sweep. "
+        f"The transistor densities leave {100 * figures['residual_rms']:.4f} % FS rms about their cubic (five "
+        "degrees of freedom), " + scatter_text(figures) + " "
         f"Density errors of that rms at these nine levels give c2 and c3 standard errors of "
         f"{figures['sigma_c2']:.5f} and {figures['sigma_c3']:.5f}, which are a second harmonic of "
         f"{figures['floor_hd2']:.1f} dBc and a third of {figures['floor_dbc']:.1f} dBc at -6 dBFS. That is the floor "
-        f"of this measurement, and a coefficient under {RESOLVED_SIGMAS} times its standard error is not read as a harmonic. "
-        f"The transistor densities leave {100 * figures['residual_rms']:.4f} % FS rms about their cubic (five "
-        "degrees of freedom), within the window's own rms error.", "",
+        f"of this measurement, and a coefficient under {RESOLVED_SIGMAS} times its standard error is not read as a harmonic.",
+        "",
     ]
     c2 = figures["cubic"][2]
     ratio2, ratio3 = abs(c2) / figures["sigma_c2"], abs(c3) / figures["sigma_c3"]
