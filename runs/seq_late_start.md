@@ -47,3 +47,10 @@ sequencer), still gives 15 failures in seq_tb and 128 unsafe start counts.
 | ff_hot | 92 | 61 | 1 | 0 | 0.18144 | 0 | 197.1 |
 
 The rows ready_count, rst_int_in_pd and cmp_clock_in_pd are met at every corner.
+
+The wake bench at tt on 4cfccdb, the sequencer that waits at N0 with bias_ok on time
+(`signoff sim signoff/baudwake.toml wake --corner tt`, 1073.7 s of user CPU):
+
+```
+wake tt: ready_us=17.966, ready_clocks=91.99, settle_err_pct=0, vcm_err_mv=1.949
+```
