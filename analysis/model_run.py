@@ -109,6 +109,11 @@ Xcmp vdd 0 0 out2p out2n cq cqb cqd pd pdb cmp
 Cw2p out2p 0 40f
 Cw2n out2n 0 40f
 
+* The servos hold every integrator node near vcm, so the DC solution starts there. Left to its own
+* stepping, the solver settled on a railed first integrator at ff_hot, with no loop gain left.
+.nodeset v(out1p)={half} v(out1n)={half} v(sum1p)={half} v(sum1n)={half}
+.nodeset v(out2p)={half} v(out2n)={half} v(sum2p)={half} v(sum2n)={half}
+
 .control
 set num_threads=1
 
@@ -226,12 +231,16 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let f = real(frequency)
 let k = length(f) - 2
-while loop_db[k] < 0
+while loop_db[k] < 0 and k > 0
   let k = k - 1
 end
-let share = loop_db[k]/(loop_db[k] - loop_db[k+1])
-let ugf = exp(ln(f[k]) + share*(ln(f[k+1]) - ln(f[k])))
-echo "ugf{n} = $&ugf"
+if loop_db[k] < 0
+  echo "loop {n}: the loop gain stays under 0 dB over the whole sweep, so no crossover is read"
+else
+  let share = loop_db[k]/(loop_db[k] - loop_db[k+1])
+  let ugf = exp(ln(f[k]) + share*(ln(f[k+1]) - ln(f[k])))
+  echo "ugf{n} = $&ugf"
+end
 alter @It{n}p[acmag] = 0
 alter @It{n}n[acmag] = 0
 """

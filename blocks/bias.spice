@@ -141,22 +141,6 @@ XA4N na3 run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.
 XOP bias_ok okb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XON bias_ok okb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ skewed low for a supply below 0.6 V
 
-* DAC1 RESTART
-* seen is set by bias_ok and cleared by pd, so it stays low through the first start. While it is
-* high and bias_ok is low, idac1 is pulled to vss, which fires DAC1's own loss detector and restarts
-* its bypass timer. A dip that leaves iref above that detector's threshold, as 0.6 V can at ff_hot,
-* would otherwise leave DAC1's held gate wherever the dip dragged it.
-XLA1P nla1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XLA2P seen seenb nla1 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XLA1N seen pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLA2N seen seenb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLB1P nlb1 bias_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XLB2P seenb seen nlb1 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XLB1N seenb bias_ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLB2N seenb seen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD1 idac1 seen nkd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks XPO1 with iref near vss at vdd = 0.6 V
-XKD2 nkd okb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * POWER-DOWN
 * PMOS switches are 0.35 um long, since 0.15 um ones leak microamps at ff and 125 C.
 XDP1 vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -315,14 +315,16 @@ signoff/pending.
      - rows dac1_edge and dac2_edge; mid_scale's about text in signoff/baudwake.toml
    * - R17
      - DAC1's held gate after a supply dip at tt and ff_hot was read by no bench, and a 0.6 V dip at
-       ff_hot left DAC1 75 % low at the end of the bias bench's run.
+       ff_hot leaves DAC1 75 % low at the end of the bias bench's run.
      - serious
-     - A latch in the bias, set by bias_ok and cleared by pd, pulls idac1 low while bias_ok is lost,
-       so DAC1's own loss detector restarts its bypass timer. The top-level dip runs at any corner
-       (make dip DIP_CORNER=...).
-     - row dip_dac1 on the bias bench at every corner (DAC1 within 0.027 % after both dips,
-       runs/bias_dac1_dip.md); the top-level dip at tt (runs/dip_tt.md) and ff_hot
-       (runs/dip_ff_hot.md) beside ss_cold (runs/dip_ss_cold.md)
+     - A latch in the bias, set by bias_ok and cleared by pd, that pulls idac1 low while bias_ok is
+       lost, so DAC1's own loss detector restarts its bypass timer, met 0.027 % at every corner on
+       the bias bench and 0.14 and 0.07 % in the top-level dips at tt and ff_hot. It is backed out
+       of the product, because with it the DC operating points of the model's block runs at ff_hot
+       settled on a railed first integrator.
+     - open (signoff/pending, dac1-dip-restart); the bias bench reads DAC1's current after its dips
+       (dip_dac1_err_pct, no row); the top-level dip at tt (runs/dip_tt.md) and ff_hot
+       (runs/dip_ff_hot.md), run with the latch, beside ss_cold (runs/dip_ss_cold.md)
    * - R18
      - The top-level transients cost too much for a smaller machine, and mod ran three ngspice
        runs a worker.

@@ -91,6 +91,18 @@ Icarus after them).
 
 The runs:
 
+- **E**: the dac_edge bench at tt, ss_cold and ff_hot on the old comparator (A2) and on the mended
+  one (E), runs/dac_edge.md; the comparator bench on both, runs/cmp_outputs.md.
+- **H2**: the comparator's power-down header, its size, the cmp bench, pd and pd_parts at ff_hot and
+  the wake release at tt, runs/cmp_pd.md.
+- **T3**: `make linearity LINEARITY_RUNS=3` at tt on commit a0a3414, the DC transfer on the mended
+  comparator, runs/linearity_tt.md.
+- **B2**: the bias bench at every corner with DAC1's current read after its dips, on the bias block
+  with the restart latch, runs/bias_dac1_dip.md.
+- **D2, D3**: `make dip DIP_CORNER=tt` and `DIP_CORNER=ff_hot` on commit 498bb77, runs/dip_tt.md and
+  runs/dip_ff_hot.md (the old comparator, the new bias and sequencer).
+- **PU**: `make powerup` at tt on commit 0542139, the power-up with en tied high, runs/powerup_tt.md;
+  the sequencer's benches on a late bias_ok, runs/seq_late_start.md.
 - **P**: `bash .ci/run` in a fresh clone with an empty HOME, commit d372534, 2026-12-25: int1
   SIGNOFF OPEN (ugf1_drawn listed) and baudwake SIGNOFF PASS (32 of 32 spec items and the four
   planted faults), 3651 s on a machine shared with other simulations, every figure of the table as
@@ -181,7 +193,11 @@ make flow       # the sequencer through the stock OpenROAD flow into build/seq_f
 make model_ideal  # the real-number model with ideal blocks against the difference-equation loop
 make datasheet  # redraws doc/datasheet/*.png from the runs in build/ and sweeps the model at tt
 make dac1_hold  # DAC1's held gate over 600 ms at ss_cold, ff_hot and tt (runs/dac1_hold.md)
-make dip        # the top level through a supply dip to 0.6 V with en high at ss_cold (runs/dip_ss_cold.txt)
+make dip        # the top level through a supply dip to 0.6 V with en high, at ss_cold unless
+                # DIP_CORNER=tt or ff_hot is given (runs/dip_<corner>.txt)
+make powerup    # the top level powered up with en tied high at tt (runs/powerup_tt.md)
+make sine       # the whole modulator on transistors with a -6 dBFS sine for 8192 clocks at tt,
+                # beside the model and the ideal loop; one ngspice run of about 3.5 h of CPU
 make linearity  # the transistor loop's DC transfer at nine levels at tt (runs/linearity_tt.md)
                 # LINEARITY_RUNS=N runs N levels at once, 1 to 9, 3 if not given
 make model_crossing  # the model bench at res and cap low, -40 C, where k2/k1 is lowest

@@ -118,7 +118,8 @@ The power-down stretch of 2 uA is unmet.
 ## Power-down and wake-up
 
 While en is low every bias line is gated to its rail, the start-up circuit and the vcm divider are
-off, the comparator clock is held low and both integrating capacitors are shorted. vcm, the summing
+off, the comparator clock is held low, the comparator's own rail is switched off by a
+high-threshold header with q and qb held low, and both integrating capacitors are shorted. vcm, the summing
 nodes and the integrator outputs sit at vss, and each R1 is cut from its summing node by a PMOS
 switch held off by pd, so an in-amp that holds any input from -0.8 to +0.8 V differential draws
 no current through R1. Only the clock gate ahead of the en synchronizer is clocked, and the clock
@@ -127,7 +128,8 @@ may keep running.
 When en rises the bias starts and raises bias_ok. The sequencer counts clocks from the synchronized
 en. It holds the integrators shorted up to count 58 (N1), releases them and raises ready at count 90
 (N2), which is 92 rising clock edges after en with the synchronizer. If bias_ok is late the count
-waits at N1 for it. ready falls within one clock of en falling, and the integrators are shorted again
+waits at count 12 (N0) for it, so the integrators are released 47 clocks and ready rises 78 clocks
+after bias_ok has passed the synchronizer, on a supply ramp with en tied high as well (run PU). ready falls within one clock of en falling, and the integrators are shorted again
 at once.
 
 bias_ok needs live core current, read by a static detector on a copy of it, and the start-up kicks
@@ -135,7 +137,10 @@ whenever pd is low and the core carries none. If bias_ok falls with en high, aft
 example, ready falls and the integrators are shorted at once, the count is held at zero, and the
 whole wake-up runs again from bias_ok's return: ready rises 92 clocks after it. DAC1's gate filter
 closes its bypass when DAC1's reference current is lost and opens it again after the reference has
-settled. After the bypass opens, DAC1's gate is held by a designed DC path with a corner of 2.6,
+settled. A dip that leaves the reference above that detector's threshold does not restart the
+timer, and at ff_hot a 0.6 V dip leaves DAC1's current 75 % low on the bias bench for as long as
+its hold chain takes to recover (runs/bias_dac1_dip.md); this stands open in signoff/pending
+(dac1-dip-restart). After the bypass opens, DAC1's gate is held by a designed DC path with a corner of 2.6,
 2.7 and 7.9 Hz at tt, ss_cold and ff_hot, so the release step of under 0.06 % of DAC1's current
 decays with 62, 59 and 20 ms (runs/dac1_hold.md, run H1).
 

@@ -561,3 +561,37 @@ The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the 
   so a synchronizer at ss_cold may take it for a high. The sequencer clears bias_good, sets rst_int
   and clears ready as soon as bias_ok is low again, so such a high would not release the
   integrators, but no ss_cold power-up has been run. No row reads these figures.
+- **Top-level dip at ff_hot.** The supply check pulled bias_ok low 0.93 us into the 0.6 V dip and
+  bias_ok was back 19 ns after the supply. ready came back 92 clocks later, the density after it lay
+  within 0.012 % FS of the settled one and DAC1 ended within 0.069 % of its level before the dip
+  (runs/dip_ff_hot.md, 5053.3 s of user CPU).
+
+## DAC edges in the model and the transistor loop's even order
+
+- **The edge run's cost.** The dac_edge deck takes 449 to 730 s of user CPU with the 50 ps steps
+  that its accuracy needs. Run as its own bench at every corner, and again among the block runs of
+  both the model bench and mod, it would have added about 85 minutes of CPU to CI. It now runs once
+  a corner, among the model bench's block runs, whose printed change terms the rows dac1_edge and
+  dac2_edge read. mod's block runs leave it out, because mod's model runs judge DC densities, which
+  the edge charge's odd part does not move and its even part, under 0.0003 % of a clock after the
+  mend, moves far below the 256-clock window's step.
+- **The DC transfer cannot read the even order after the mend.** make linearity on the mended
+  comparator (run T3, runs/linearity_tt.md) fitted c2 = -0.00139, against -0.00063 in run T2 on the
+  old one. Its nine densities scatter 0.052 % FS rms about their cubic, where T2's scattered
+  0.008 %, and the window of the ideal loop 0.012 %. The report used the window's rms for the
+  standard errors, so it would have called c2 a measured 9.7 standard errors. scripts/linearity.py
+  now takes the larger of the two scatters, which makes c2 2.2 standard errors and bounds HD2 under
+  about -61.8 dBc only. A 256-clock window read at levels that the loop's own gain and offset move
+  off the exact multiples of 7/32 FS can be off by up to 0.07 % FS, so the DC transfer resolves c2
+  only when that scatter happens to be small, as in T2. The transistor sine run is the measurement
+  for the even order.
+- **DAC1's restart latch and the block runs.** With the latch of the bias in the product, the model
+  bench's loop block run at ff_hot never ended in CI: every DC operating point failed gmin and
+  source stepping, ngspice's transient start then settled on a railed first integrator (servo at
+  its 0.3 V limit, out1p at 1.94 V), the loop gain stayed under 0 dB over the whole sweep and the
+  deck's search for the crossover ran without end. The same deck on the bias of 4d8e7ba converges.
+  Nodesets on the integrator nodes mended the first operating point but not the ones after the
+  deck's alters, even with the latch and bias_ok set as well. The latch is backed out of the product
+  until a restart that keeps these operating points is built (signoff/pending, dac1-dip-restart),
+  the loop deck keeps its nodesets on the integrator nodes, and its crossover search now stops at
+  the sweep's first point and reports a missing crossover, which fails the run at once.
