@@ -314,8 +314,9 @@ signoff/pending.
        gross bows only.
      - rows dac1_edge and dac2_edge; mid_scale's about text in signoff/baudwake.toml
    * - R17
-     - DAC1's held gate after a supply dip at tt and ff_hot was read by no bench, and a 0.6 V dip at
-       ff_hot leaves DAC1 75 % low at the end of the bias bench's run.
+     - DAC1's held gate after a supply dip at tt and ff_hot was read by no bench. The bias bench now
+       reads DAC1's current after its dips: 42.6, 8.6 and 75.1 % off at the end of its run at tt,
+       ss_cold and ff_hot (run Q).
      - serious
      - A latch in the bias, set by bias_ok and cleared by pd, that pulls idac1 low while bias_ok is
        lost, so DAC1's own loss detector restarts its bypass timer, met 0.027 % at every corner on

@@ -36,61 +36,69 @@ from .noise. Each figure names its run, listed below the table.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| sndr, -6 dBFS sine of the corner's own full scale, 20 kHz band | at least 78 dB | 80.61 | 80.94 | 79.61 | model, extracted int1, noise estimated from .noise | M |
-| sndr_stretch (stretch) | at least 84 dB | 80.61 | 80.94 | 79.61 | model, unmet (signoff/pending) | M |
-| the same record with the model's noise sources off (sqnr_db) | | 84.23 | 83.77 | 82.39 | model | M |
-| agreement, model with its noise off against transistors at -0.4, 0, +0.4 V | at most 0.5 % FS | 0.145 | 0.170 | 0.158 | model and extracted int1 | M |
-| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.06 | | | extracted int1 | M |
-| function, the same at every corner | at most 10 % FS | 0.06 | 1.37 | 0.40 | extracted int1 | M |
-| mid_scale, 0 V against the line through -0.4 and +0.4 V | at most 0.25 % FS | 0.012 | 0.006 | 0.036 | extracted int1 | M |
-| idd, converting supply current, the co-simulated cells' 0.0010 mA from their own run included | at most 1.3 mA | 0.490 | | | extracted int1 | M |
-| ugf1, int1 loop-gain crossover | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1 | M |
-| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1, open (bias not drawn) | M |
-| pm1, int1 phase margin | at least 45 deg | 58.3 | 65.7 | 52.1 | extracted int1 | M |
-| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 67.8 | 53.7 | extracted int1 | M |
-| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | M |
-| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | M |
-| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.39 | 1.27 | 1.45 | schematic | M |
-| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | M |
-| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.28 | | extracted int1 | M |
-| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | M |
-| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0.012 | 0 | 0 | extracted int1 | M |
-| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.04 | 2.10 | extracted int1 | M |
-| pd_current, power-down current, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 uA | | | 3.83 | extracted int1 | M |
-| pd_input_current, through inp and inn in power-down, the same inputs | at most 0.1 uA | | | 0.00013 | extracted int1 | M |
-| pd_stretch (stretch) | at most 2 uA | | | 3.83 | extracted int1, unmet (signoff/pending) | M |
-| dip_bias_ok_return, vdd's return to bias_ok after dips to 0.6 and 1.2 V with en high | at most 5 us | 0.19 | 0.63 | 0.016 | schematic | M |
-| dip_bias_ok_failures, dips after which bias_ok held or did not return | at most 0 | 0 | 0 | 0 | schematic | M |
-| seq_bench, failures of the sequencer's bench around the model, bias_ok dropped while converting among them | at most 0 | 0 | | | RTL and model | M |
-| seq_reset, outputs unknown after reset in Icarus | at most 0 | 0 | | | RTL | M |
-| flow_violations, routing, antenna, slew, cap and fanout | at most 0 | 0 | | | routed sequencer | M |
-| flow_slack_slow, worst setup and hold at ss_n40C_1v60, 5 % derate | at least 0 ns | 0.714 | | | routed sequencer | M |
-| flow_slack_fast, worst setup and hold at ff_100C_1v95, 5 % derate | at least 0 ns | 0.228 | | | routed sequencer | M |
-| int1's input noise, 100 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 17.19 | 15.71 | 18.77 | extracted int1 | M |
+| sndr, -6 dBFS sine of the corner's own full scale, 20 kHz band, the model carrying each DAC's edge charge | at least 78 dB | 80.77 | 81.43 | 79.55 | model, extracted int1, noise estimated from .noise | Q |
+| sndr_stretch (stretch) | at least 84 dB | 80.77 | 81.43 | 79.55 | model, unmet (signoff/pending) | Q |
+| the same record with the model's noise sources off (sqnr_db) | | 84.28 | 82.97 | 82.28 | model | Q |
+| agreement, model with its noise off against transistors at -0.4, 0, +0.4 V | at most 0.5 % FS | 0.158 | 0.182 | 0.133 | model and extracted int1 | Q |
+| function_tt, DC density error at -0.4, 0, +0.4 V | at most 2 % FS | 0.10 | | | extracted int1 | Q |
+| function, the same at every corner | at most 10 % FS | 0.10 | 1.39 | 0.40 | extracted int1 | Q |
+| mid_scale, 0 V against the line through -0.4 and +0.4 V (gross bows only) | at most 0.25 % FS | 0.006 | 0.012 | 0.012 | extracted int1 | Q |
+| idd, converting supply current, the co-simulated cells' 0.0010 mA from their own run included | at most 1.3 mA | 0.491 | | | extracted int1 | Q |
+| ugf1, int1 loop-gain crossover | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1 | Q |
+| ugf1_drawn, the same in int1's own sign-off | at least 25 MHz | 33.7 | 29.0 | 38.8 | extracted int1, open (bias not drawn) | Q |
+| pm1, int1 phase margin | at least 45 deg | 58.3 | 65.7 | 52.1 | extracted int1 | Q |
+| pm1_cm, int1 common-mode margin | at least 45 deg | 62.2 | 67.8 | 53.7 | extracted int1 | Q |
+| pm2, int2 phase margin | at least 45 deg | 72.7 | 77.9 | 67.7 | schematic | Q |
+| pm2_cm, int2 common-mode margin | at least 45 deg | 67.9 | 68.4 | 67.2 | schematic | Q |
+| startup, bias start-up from en and from a supply ramp | at most 5 us | 1.39 | 1.27 | 1.44 | schematic | Q |
+| vcm_in_pd, vcm in power-down | at most 20 mV | 0.0004 | 0.0004 | 0.013 | schematic | Q |
+| offset, mean and 3 sigma of 30 samples at -40 and 125 C | within 8 mV | | 5.28 | | extracted int1 | Q |
+| wake_time, en to ready | at most 25 us | 17.97 | 17.97 | 17.97 | extracted int1 | Q |
+| wake_settle, density after ready against the next 256 bits | at most 1 % FS | 0 | 0.012 | 0.024 | extracted int1 | Q |
+| vcm_at_ready, vcm against vdd/2 at ready | at most 50 mV | 1.95 | 2.04 | 2.10 | extracted int1 | Q |
+| pd_current, power-down current, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 uA | | | 1.07 | extracted int1 | Q |
+| pd_input_current, through inp and inn in power-down, the same inputs | at most 0.1 uA | | | 0.00013 | extracted int1 | Q |
+| pd_stretch (stretch), the comparator behind its power-down header | at most 2 uA | | | 1.07 | extracted int1 | Q |
+| dip_bias_ok_return, vdd's return to bias_ok after dips to 0.6 and 1.2 V with en high | at most 5 us | 0.19 | 0.63 | 0.016 | schematic | Q |
+| dip_bias_ok_failures, dips after which bias_ok held or did not return | at most 0 | 0 | 0 | 0 | schematic | Q |
+| dac1_edge, DAC1's charge at every bit change whatever its direction, driven by the comparator | at most 0.01 % | 0.00001 | 0.00064 | 0.00037 | schematic, the model bench's edge run | Q |
+| dac2_edge, the same for DAC2 | at most 0.1 % | 0.00024 | 0.00020 | 0.00227 | schematic, the model bench's edge run | Q |
+| seq_bench, failures of the sequencer's bench around the model, bias_ok dropped while converting among them | at most 0 | 0 | | | RTL and model | Q |
+| seq_reset, outputs unknown after reset in Icarus | at most 0 | 0 | | | RTL | Q |
+| flow_violations, routing, antenna, slew, cap and fanout | at most 0 | 0 | | | routed sequencer | Q |
+| flow_slack_slow, worst setup and hold at ss_n40C_1v60, 5 % derate | at least 0 ns | 0.706 | | | routed sequencer | Q |
+| flow_slack_fast, worst setup and hold at ff_100C_1v95, 5 % derate | at least 0 ns | 0.225 | | | routed sequencer | Q |
+| int1's input noise, 100 Hz to 20 kHz (estimate from .noise) | plan: 18.3 uV rms | 17.19 | 15.71 | 18.77 | extracted int1 | Q |
 
 Runs L and M co-simulate the sequencer's flops in mod and wake, where run K simulated its cells.
 The rows that read those benches move within the spread of a 256-clock window's density (its step
 is 0.0121 % FS, and run V shows 67 of 268 decisions moving with a 10 ps change on no sampling
 path):
 
-| figure | run K, cells, tt / ss_cold / ff_hot | run L, co-simulated | run M, co-simulated, final decks |
-|---|---|---|---|
-| agreement (% FS) | 0.158 / 0.158 / 0.242 | 0.158 / 0.158 / 0.242 | 0.145 / 0.170 / 0.158 |
-| function, DC density error (% FS) | 0.07 / 1.36 / 0.48 | 0.07 / 1.36 / 0.48 | 0.06 / 1.37 / 0.40 |
-| mid_scale (% FS) | 0.018 / 0.012 / 0.006 | 0.012 / 0.018 / 0.012 | 0.012 / 0.006 / 0.036 |
-| wake_time (us) | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 |
-| wake_settle (% FS) | 0.012 / 0.012 / 0.036 | 0 / 0 / 0.012 | 0.012 / 0 / 0 |
-| idd at tt (mA) | 0.490 | 0.490 | 0.490 |
+| figure | run K, cells, tt / ss_cold / ff_hot | run L, co-simulated | run M, co-simulated, final decks | run Q, mended comparator |
+|---|---|---|---|---|
+| agreement (% FS) | 0.158 / 0.158 / 0.242 | 0.158 / 0.158 / 0.242 | 0.145 / 0.170 / 0.158 | 0.158 / 0.182 / 0.133 |
+| function, DC density error (% FS) | 0.07 / 1.36 / 0.48 | 0.07 / 1.36 / 0.48 | 0.06 / 1.37 / 0.40 | 0.10 / 1.39 / 0.40 |
+| mid_scale (% FS) | 0.018 / 0.012 / 0.006 | 0.012 / 0.018 / 0.012 | 0.012 / 0.006 / 0.036 | 0.006 / 0.012 / 0.012 |
+| wake_time (us) | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 | 17.97 / 17.97 / 17.97 |
+| wake_settle (% FS) | 0.012 / 0.012 / 0.036 | 0 / 0 / 0.012 | 0.012 / 0 / 0 | 0 / 0.012 / 0.024 |
+| idd at tt (mA) | 0.490 | 0.490 | 0.490 | 0.491 |
 
-Every other row read the same figure in runs K, L and M. CI took 110.9, 45.6 and 47.0 minutes on
+Every other row read the same figure in runs K, L and M. Run Q carries the mended comparator with its power-down header, the sequencer that waits at N0 and the model's edge charge; its figures in the first table are its own, and those that moved did so within the window's spread. CI took 110.9, 45.6 and 47.0 minutes on
 8 cores and summed 660, 206 and 215.5 minutes of ngspice user CPU in its spec runs, against a
-budget of 45 and 200 that runs L and M miss by a few percent (signoff/pending, ci-time). `make
+budget of 45 and 200 that runs L and M miss by a few percent; run Q, with the DACs' edge run in the
+model bench, summed 224.1 minutes (signoff/pending, ci-time). `make
 mod` runs the modulator at tt alone, about 39 minutes of user CPU (run M: 32.9 in the three
 top-level runs, 2.4 in the cells' run and 3.3 in the block runs, with the model's own runs in
 Icarus after them).
 
 The runs:
 
+- **Q**: `bash .ci/run` in a fresh clone with an empty HOME, commit ffdc341, 2026-12-25:
+  `signoff run signoff/int1.toml` (SIGNOFF OPEN: drc, lvs, pex and the layout fault passed,
+  ugf1_drawn listed in signoff/pending) and `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 34
+  of 34 spec items and the four planted faults passed), 3669 s in all, beside the transistor sine
+  run (runs/ci_times.md).
 - **E**: the dac_edge bench at tt, ss_cold and ff_hot on the old comparator (A2) and on the mended
   one (E), runs/dac_edge.md; the comparator bench on both, runs/cmp_outputs.md.
 - **H2**: the comparator's power-down header, its size, the cmp bench, pd and pd_parts at ff_hot and
@@ -98,11 +106,12 @@ The runs:
 - **T3**: `make linearity LINEARITY_RUNS=3` at tt on commit a0a3414, the DC transfer on the mended
   comparator, runs/linearity_tt.md.
 - **B2**: the bias bench at every corner with DAC1's current read after its dips, on the bias block
-  with the restart latch, runs/bias_dac1_dip.md.
-- **D2, D3**: `make dip DIP_CORNER=tt` and `DIP_CORNER=ff_hot` on commit 498bb77, runs/dip_tt.md and
-  runs/dip_ff_hot.md (the old comparator, the new bias and sequencer).
-- **PU**: `make powerup` at tt on commit 0542139, the power-up with en tied high, runs/powerup_tt.md;
-  the sequencer's benches on a late bias_ok, runs/seq_late_start.md.
+  of 4d8e7ba and on one with a restart latch that is since backed out, runs/bias_dac1_dip.md.
+- **D2, D3**: `make dip DIP_CORNER=tt` and `DIP_CORNER=ff_hot` on commit 498bb77 (the comparator of
+  4d8e7ba, the sequencer that waits at N0 and the bias with the restart latch, since backed out),
+  runs/dip_tt.md and runs/dip_ff_hot.md.
+- **PU**: `make powerup` at tt on commit 0542139 (the same blocks as D2), the power-up with en tied
+  high, runs/powerup_tt.md; the sequencer's benches on a late bias_ok, runs/seq_late_start.md.
 - **P**: `bash .ci/run` in a fresh clone with an empty HOME, commit d372534, 2026-12-25: int1
   SIGNOFF OPEN (ugf1_drawn listed) and baudwake SIGNOFF PASS (32 of 32 spec items and the four
   planted faults), 3651 s on a machine shared with other simulations, every figure of the table as
@@ -144,17 +153,22 @@ The runs:
 The model's row values are one noise seed and one start on 65536 clocks. With ideal blocks the
 model gives 84.8 dB of SQNR at -6 dBFS, against 85.0 dB for the difference-equation loop over 16
 starts (run I1), so the model's own stepping adds no measurable error, and the stretch of 84 dB
-stays out of reach of this loop. The transistor loop's DC transfer (run T2) has an even-order term
-of 4.4 standard errors of its window, which would give -76.0 dBc of HD2 at -6 dBFS and about 75 dB
-of SNDR at tt if a sine follows it; the model has no such term, its source is not found, and it
-stands open in signoff/pending (linearity-hd2). Runs K and M also met the rows of our own (the figures here are run K's, and run M read the same ones to the digits given): cmp_resolve 9.34 ns worst
-(ss_cold), cmp_edge_spread 0.7 ps, ready_count 92, rst_int_in_pd, cmp_clock_in_pd, vcm_in_pd,
-mid_scale, pd_input_current, the dip rows and seq_start_states (no start count of the sequencer's
-counter with en tied high releases the integrators early). The pd bench reads 3.830 uA at each of
--0.8, 0 and +0.8 V, 3.830 from vdd and 0.13 nA through inp and inn. The planted faults were caught in runs K and M (run K's figures):
+stays out of reach of this loop. The model carries each DAC's charge at a rising and a falling bit
+change from the dac_edge deck among its block runs (runs/dac_edge.md), so the sndr row sees what
+the comparator's drive does to the DACs; after the mend that charge's even part is at most
+0.0006 % of a clock (rows dac1_edge and dac2_edge). The transistor loop's DC transfer on the old
+comparator (run T2) had an even-order term of 4.4 standard errors, about -76 dBc of HD2 at -6 dBFS.
+On the mended comparator (run T3) its nine densities scatter four times more than the window's own
+error, so it bounds HD2 only, under about -62 dBc, and the transistor sine run on the mended loop,
+which would read the even order, is not made (signoff/pending, linearity-hd2 and sine-mended). Run Q
+also met the rows of our own: cmp_resolve 9.52 ns worst (ss_cold), cmp_edge_spread 0.8 ps,
+ready_count 92, rst_int_in_pd, cmp_clock_in_pd, vcm_in_pd, mid_scale, pd_input_current, the dip
+rows and seq_start_states. The pd bench reads 1.070 uA at each of -0.8, 0 and +0.8 V, 1.070 from
+vdd and 0.13 nA through inp and inn, with the comparator behind its power-down header (run H2 reads
+19 nA for the comparator in pd_parts at ff_hot, against 2.78 uA before). The planted faults were caught in run Q:
 the Miller capacitor unit (pm1 falls to -4.0 deg), DAC1's gate-filter bypass held on (sndr falls to
-66.2 to 68.8 dB), ready one count early (seq_bench, 9 failures), the start-up kicking in power-down
-(pd_current 58.9 uA) and, in int1's own sign-off, an open capacitor unit (LVS). The corner
+66.1 to 68.8 dB), ready one count early (seq_bench, 15 failures), the start-up kicking in power-down
+(pd_current 56.1 uA) and, in int1's own sign-off, an open capacitor unit (LVS). The corner
 crossings met every row (runs/crossings.md); the bias bench at ff_hot_low runs past its time limit
 in ngspice's hsa mode and meets every row without it (signoff/pending, crossing-bias-time). The -6
 dBFS run at ss devices with

@@ -70,8 +70,8 @@ Every figure below is taken at three corners.
 
 ## Characteristics
 
-Every figure below is from run M, unless its run column names another: `bash .ci/run` in a fresh
-clone with an empty HOME at commit 29cd570, which ran `signoff run signoff/baudwake.toml` to
+Every figure below is from run Q, unless its run column names another: `bash .ci/run` in a fresh
+clone with an empty HOME at commit ffdc341, which ran `signoff run signoff/baudwake.toml` to
 SIGNOFF PASS. Every bench that includes int1 runs on its extracted layout (capacitance only), every
 other block on its schematic, with the synthesized sequencer (its flops co-simulated in Icarus in
 the mod and wake benches, its whole cell netlist elsewhere). The model rows come from the real-number model, sized by block runs at the
@@ -79,41 +79,43 @@ same corner. A figure at one corner only is taken where the specification sets i
 
 | parameter | limit | tt | ss_cold | ff_hot | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.61 | 80.94 | 79.61 | dB | model, noise estimated from .noise || M |
-| SNR, the same record | | 81.11 | 81.35 | 79.97 | dB | model || M |
-| largest harmonic, the same record | | -92.6 | -93.6 | -93.9 | dBc | model, with each OTA's loaded gain against swing from its loop block run (runs/model_gain_swing.md) || M |
-| second harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | -76.0 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V, 4.4 standard errors of the window | T2 |
-| third harmonic at -6 dBFS, from the same fit | | under -82.8 | | | dBc | transistors, a bound: c3 is 1.8 standard errors of the window | T2 |
-| INL against the best line, nine levels to ±0.7 V | | 0.044 | | | % FS | transistors, extracted int1 | T2 |
-| SNDR with the noise sources off (quantization and block limits) | | 84.23 | 83.77 | 82.39 | dB | model || M |
-| full scale, 2 I1 R1 | | 0.799 | 0.820 | 0.804 | V | block runs || M |
-| model with its noise off against transistors, density at -0.4, 0, +0.4 V | at most 0.5 | 0.145 | 0.170 | 0.158 | % FS | model and extracted int1 | M |
-| DC density error at -0.4, 0, +0.4 V | at most 2 (tt), 10 | 0.06 | 1.37 | 0.40 | % FS | extracted int1 | M |
-| density at 0 V against the line through -0.4 and +0.4 V | at most 0.25 | 0.012 | 0.006 | 0.036 | % FS | extracted int1 | M |
-| input-referred noise of int1, 100 Hz to 20 kHz (estimate from .noise) | | 17.19 | 15.71 | 18.77 | uV rms | extracted int1 || M |
-| input offset without trim, mean and 3 sigma, 30 samples at -40 and 125 C | within ±8 | | 5.28 | | mV | extracted int1 || M |
-| supply current, converting | at most 1.3 | 0.490 | | | mA | extracted int1 || M |
-| supply current in power-down, clock running, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 | | | 3.83 | uA | extracted int1 || M |
-| current through inp and inn in power-down, the same inputs | at most 0.1 | | | 0.00013 | uA | extracted int1 || M |
-| vcm in power-down | at most 20 | 0.0004 | 0.0004 | 0.013 | mV | schematic || M |
-| OTA1 loop-gain crossover in int1 | at least 25 | 33.7 | 29.0 | 38.8 | MHz | extracted int1 || M |
-| OTA1 differential phase margin in int1 | at least 45 | 58.3 | 65.7 | 52.1 | deg | extracted int1 || M |
-| OTA1 common-mode phase margin in int1 | at least 45 | 62.2 | 67.8 | 53.7 | deg | extracted int1 || M |
-| OTA2 differential phase margin in int2 | at least 45 | 72.7 | 77.9 | 67.7 | deg | schematic || M |
-| OTA2 common-mode phase margin in int2 | at least 45 | 67.9 | 68.4 | 67.2 | deg | schematic || M |
+| SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.77 | 81.43 | 79.55 | dB | model with each DAC's edge charge, noise estimated from .noise || Q |
+| SNR, the same record | | 81.12 | 81.74 | 79.88 | dB | model || Q |
+| largest harmonic, the same record | | -93.7 | -97.7 | -93.5 | dBc | model, with each OTA's loaded gain against swing from its loop block run (runs/model_gain_swing.md) || Q |
+| second harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | under -61.8 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V, a bound: c2 is 2.2 standard errors of the run's scatter | T3 |
+| third harmonic at -6 dBFS, from the same fit | | under -69.7 | | | dBc | transistors, a bound: c3 is 1.0 standard error | T3 |
+| INL against the best line, nine levels to ±0.7 V | | 0.128 | | | % FS | transistors, extracted int1 | T3 |
+| SNDR with the noise sources off (quantization and block limits) | | 84.28 | 82.97 | 82.28 | dB | model || Q |
+| full scale, 2 I1 R1 | | 0.799 | 0.820 | 0.804 | V | block runs || Q |
+| model with its noise off against transistors, density at -0.4, 0, +0.4 V | at most 0.5 | 0.158 | 0.182 | 0.133 | % FS | model and extracted int1 | Q |
+| DC density error at -0.4, 0, +0.4 V | at most 2 (tt), 10 | 0.10 | 1.39 | 0.40 | % FS | extracted int1 | Q |
+| density at 0 V against the line through -0.4 and +0.4 V | at most 0.25 | 0.006 | 0.012 | 0.012 | % FS | extracted int1 | Q |
+| input-referred noise of int1, 100 Hz to 20 kHz (estimate from .noise) | | 17.19 | 15.71 | 18.77 | uV rms | extracted int1 || Q |
+| input offset without trim, mean and 3 sigma, 30 samples at -40 and 125 C | within ±8 | | 5.28 | | mV | extracted int1 || Q |
+| supply current, converting | at most 1.3 | 0.491 | | | mA | extracted int1 || Q |
+| supply current in power-down, clock running, inputs counted, worst of -0.8, 0 and +0.8 V | at most 10 | | | 1.07 | uA | extracted int1 || Q |
+| current through inp and inn in power-down, the same inputs | at most 0.1 | | | 0.00013 | uA | extracted int1 || Q |
+| vcm in power-down | at most 20 | 0.0004 | 0.0004 | 0.013 | mV | schematic || Q |
+| OTA1 loop-gain crossover in int1 | at least 25 | 33.7 | 29.0 | 38.8 | MHz | extracted int1 || Q |
+| OTA1 differential phase margin in int1 | at least 45 | 58.3 | 65.7 | 52.1 | deg | extracted int1 || Q |
+| OTA1 common-mode phase margin in int1 | at least 45 | 62.2 | 67.8 | 53.7 | deg | extracted int1 || Q |
+| OTA2 differential phase margin in int2 | at least 45 | 72.7 | 77.9 | 67.7 | deg | schematic || Q |
+| OTA2 common-mode phase margin in int2 | at least 45 | 67.9 | 68.4 | 67.2 | deg | schematic || Q |
+| DAC1's charge at every bit change whatever its direction, driven by the comparator | at most 0.01 | 0.00001 | 0.00064 | 0.00037 | % of a full-scale clock | schematic, the model bench's edge run || Q |
+| the same for DAC2 | at most 0.1 | 0.00024 | 0.00020 | 0.00227 | % of a full-scale clock | schematic, the model bench's edge run || Q |
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise
 figures are estimates from .noise runs of each integrator with its bias, which the model adds as
 seeded sequences. Run C (`make noise` at tt on the int1 schematic before the layout,
 runs/noise_int1_tt.txt) breaks the first integrator's noise down from 1 Hz, 20.4 uV rms in all. DAC1 gives 17.2 uV rms of it, R1
 8.7 uV and OTA1 5.8 uV. The comparator resolves 1 mV within
-9.34 ns and its retimed DAC edge moves by 0.7 ps between 1 mV and 300 mV inputs, worst over the three
-corners (runs K and M, schematic).
+9.52 ns and its retimed DAC edge moves by 0.8 ps between 1 mV and 300 mV inputs, worst over the three
+corners (run Q, schematic).
 
 The 84 dB SNDR stretch of the specification is unmet with this second-order loop at OSR 128,
 because an ideal loop of this kind already sits near 85 dB of quantization noise at -6 dBFS
 (runs/model_ideal.md).
-The power-down stretch of 2 uA is unmet.
+The power-down stretch of 2 uA is met, 1.07 uA at ff_hot with the comparator behind its header (run Q).
 
 ## Power-down and wake-up
 
@@ -138,21 +140,21 @@ example, ready falls and the integrators are shorted at once, the count is held 
 whole wake-up runs again from bias_ok's return: ready rises 92 clocks after it. DAC1's gate filter
 closes its bypass when DAC1's reference current is lost and opens it again after the reference has
 settled. A dip that leaves the reference above that detector's threshold does not restart the
-timer, and at ff_hot a 0.6 V dip leaves DAC1's current 75 % low on the bias bench for as long as
-its hold chain takes to recover (runs/bias_dac1_dip.md); this stands open in signoff/pending
-(dac1-dip-restart). After the bypass opens, DAC1's gate is held by a designed DC path with a corner of 2.6,
+timer. The bias bench then reads DAC1's current 42.6, 8.6 and 75.1 % off its level at the end of
+its run, after the worse of its dips, at tt, ss_cold and ff_hot (run Q), and it recovers only
+through the hold chain. This stands open in signoff/pending (dac1-dip-restart). After the bypass opens, DAC1's gate is held by a designed DC path with a corner of 2.6,
 2.7 and 7.9 Hz at tt, ss_cold and ff_hot, so the release step of under 0.06 % of DAC1's current
 decays with 62, 59 and 20 ms (runs/dac1_hold.md, run H1).
 
 | step after en rises | limit | tt | ss_cold | ff_hot | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| bias start-up to 95 % of its current, from en and from a supply ramp | at most 5 | 1.39 | 1.27 | 1.45 | us | schematic || M |
-| ready, rising clock edges after en with bias_ok 2 us after en | exactly 92 | 92 | 92 | 92 | clocks | synthesized sequencer || M |
-| ready rises | at most 25 | 17.97 | 17.97 | 17.97 | us | extracted int1 || M |
-| vcm against vdd/2 when ready rises | at most 50 | 1.95 | 2.04 | 2.10 | mV | extracted int1 | M |
-| density of the 256 bits after ready against the next 256 | at most 1 | 0.012 | 0 | 0 | % FS | extracted int1 | M |
-| bias_ok again after vdd returns from a 5 us dip to 0.6 or 1.2 V with en high | at most 5 | 0.19 | 0.63 | 0.016 | us | schematic || M |
-| dips after which bias_ok held through the dip or did not return | at most 0 | 0 | 0 | 0 | | schematic || M |
+| bias start-up to 95 % of its current, from en and from a supply ramp | at most 5 | 1.39 | 1.27 | 1.44 | us | schematic || Q |
+| ready, rising clock edges after en with bias_ok 2 us after en | exactly 92 | 92 | 92 | 92 | clocks | synthesized sequencer || Q |
+| ready rises | at most 25 | 17.97 | 17.97 | 17.97 | us | extracted int1 || Q |
+| vcm against vdd/2 when ready rises | at most 50 | 1.95 | 2.04 | 2.10 | mV | extracted int1 | Q |
+| density of the 256 bits after ready against the next 256 | at most 1 | 0 | 0.012 | 0.024 | % FS | extracted int1 | Q |
+| bias_ok again after vdd returns from a 5 us dip to 0.6 or 1.2 V with en high | at most 5 | 0.19 | 0.63 | 0.016 | us | schematic || Q |
+| dips after which bias_ok held through the dip or did not return | at most 0 | 0 | 0 | 0 | | schematic || Q |
 
 The bits are valid from ready on.
 

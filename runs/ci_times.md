@@ -632,3 +632,168 @@ Summed ngspice user CPU: 202.7 min in baudwake's spec runs and 1.9 min in int1's
 ota1_miller_cap_unit 2.6), where one run of each is unread and seq_ready_early runs in Icarus. sndr,
 sqnr, agreement, function, mid_scale, wake_time, wake_settle and idd read the figures of run M at
 every corner.
+
+## Run Q: `.ci/run` in a fresh clone with an empty HOME, commit ffdc341, 2026-12-25, 8 cores
+
+The mended comparator with its power-down header, the sequencer that waits at N0, and the model
+bench's block runs with the DACs' edge run, whose change terms the rows dac1_edge and dac2_edge
+read. int1 SIGNOFF OPEN (ugf1_drawn listed) and baudwake SIGNOFF PASS: 34 of 34 spec items and the
+four planted faults (1253 s), 3669 s (61.1 min) in all. The transistor sine run at tt ran beside it
+throughout on one core. Two earlier CI runs of this work were stopped by hand, on a30b8b1 after 6
+minutes to add scripts/sine_model.py, and on 7290889 after 30 minutes, when the model bench's loop
+block run at ff_hot was found in an endless crossover search (design notes, DAC1's restart latch
+and the block runs). Tables from `python3 scripts/bench_times.py build/signoff/baudwake/spec --total
+3669 --runs` on the clone's folder.
+
+| bench | ngspice runs | longest run (min) | summed run time (min) | longest user CPU (min) | summed user CPU (min) | runs with CPU unread |
+|---|---|---|---|---|---|---|
+| bias | 3 | 0.8 | 1.6 | 0.8 | 1.4 | 0 |
+| cmp | 3 | 1.4 | 3.9 | 1.3 | 3.5 | 0 |
+| int1_ac | 3 | 0.8 | 2.2 | 0.7 | 1.9 | 0 |
+| int2_ac | 3 | 0.4 | 1.3 | 0.4 | 1.1 | 0 |
+| mod | 30 | 13.2 | 113.7 | 11.6 | 103.9 | 0 |
+| model | 21 | 10.2 | 41.7 | 9.2 | 37.3 | 0 |
+| offset | 60 | 0.1 | 3.5 | 0.1 | 2.9 | 0 |
+| pd | 1 | 6.5 | 6.5 | 5.8 | 5.8 | 0 |
+| seq_check | 3 | 4.2 | 11.1 | 3.9 | 10.3 | 0 |
+| wake | 3 | 21.6 | 60.8 | 19.0 | 54.1 | 0 |
+| whole CI run | | 61.1 | | | | |
+
+| run | wall (min) | user CPU (min) |
+|---|---|---|
+| bias/ff_hot | 0.85 | 0.75 |
+| bias/ss_cold | 0.34 | 0.30 |
+| bias/tt | 0.42 | 0.38 |
+| cmp/ff_hot | 1.29 | 1.14 |
+| cmp/ss_cold | 1.41 | 1.27 |
+| cmp/tt | 1.20 | 1.09 |
+| int1_ac/ff_hot | 0.77 | 0.67 |
+| int1_ac/ss_cold | 0.70 | 0.62 |
+| int1_ac/tt | 0.70 | 0.62 |
+| int2_ac/ff_hot | 0.43 | 0.39 |
+| int2_ac/ss_cold | 0.44 | 0.38 |
+| int2_ac/tt | 0.40 | 0.35 |
+| mod/ff_hot/cells | 1.89 | 1.89 |
+| mod/ff_hot/model/blocks/cmp | 1.11 | 1.11 |
+| mod/ff_hot/model/blocks/loop | 1.45 | 1.44 |
+| mod/ff_hot/model/blocks/noise1 | 0.04 | 0.04 |
+| mod/ff_hot/model/blocks/noise2 | 0.05 | 0.05 |
+| mod/ff_hot/model/blocks/tau | 0.03 | 0.03 |
+| mod/ff_hot/model/blocks/wake | 0.15 | 0.15 |
+| mod/ff_hot/vin_m0p4 | 10.21 | 8.92 |
+| mod/ff_hot/vin_p0p0 | 12.46 | 10.86 |
+| mod/ff_hot/vin_p0p4 | 9.12 | 8.73 |
+| mod/ss_cold/cells | 1.76 | 1.75 |
+| mod/ss_cold/model/blocks/cmp | 1.37 | 1.37 |
+| mod/ss_cold/model/blocks/loop | 2.10 | 2.09 |
+| mod/ss_cold/model/blocks/noise1 | 0.03 | 0.03 |
+| mod/ss_cold/model/blocks/noise2 | 0.12 | 0.12 |
+| mod/ss_cold/model/blocks/tau | 0.06 | 0.06 |
+| mod/ss_cold/model/blocks/wake | 0.14 | 0.14 |
+| mod/ss_cold/vin_m0p4 | 10.41 | 9.09 |
+| mod/ss_cold/vin_p0p0 | 12.68 | 11.15 |
+| mod/ss_cold/vin_p0p4 | 9.82 | 9.50 |
+| mod/tt/cells | 1.87 | 1.86 |
+| mod/tt/model/blocks/cmp | 1.33 | 1.33 |
+| mod/tt/model/blocks/loop | 1.97 | 1.96 |
+| mod/tt/model/blocks/noise1 | 0.03 | 0.03 |
+| mod/tt/model/blocks/noise2 | 0.09 | 0.08 |
+| mod/tt/model/blocks/tau | 0.05 | 0.05 |
+| mod/tt/model/blocks/wake | 0.15 | 0.15 |
+| mod/tt/vin_m0p4 | 10.58 | 9.29 |
+| mod/tt/vin_p0p0 | 13.23 | 11.60 |
+| mod/tt/vin_p0p4 | 9.35 | 9.09 |
+| model/ff_hot/blocks/cmp | 1.28 | 1.15 |
+| model/ff_hot/blocks/edge | 9.36 | 8.39 |
+| model/ff_hot/blocks/loop | 1.79 | 1.59 |
+| model/ff_hot/blocks/noise1 | 0.06 | 0.05 |
+| model/ff_hot/blocks/noise2 | 0.06 | 0.05 |
+| model/ff_hot/blocks/tau | 0.04 | 0.03 |
+| model/ff_hot/blocks/wake | 0.22 | 0.19 |
+| model/ss_cold/blocks/cmp | 1.62 | 1.46 |
+| model/ss_cold/blocks/edge | 10.20 | 9.16 |
+| model/ss_cold/blocks/loop | 2.50 | 2.24 |
+| model/ss_cold/blocks/noise1 | 0.04 | 0.03 |
+| model/ss_cold/blocks/noise2 | 0.13 | 0.12 |
+| model/ss_cold/blocks/tau | 0.07 | 0.06 |
+| model/ss_cold/blocks/wake | 0.16 | 0.14 |
+| model/tt/blocks/cmp | 1.60 | 1.42 |
+| model/tt/blocks/edge | 9.69 | 8.73 |
+| model/tt/blocks/loop | 2.44 | 2.16 |
+| model/tt/blocks/noise1 | 0.04 | 0.03 |
+| model/tt/blocks/noise2 | 0.11 | 0.09 |
+| model/tt/blocks/tau | 0.07 | 0.06 |
+| model/tt/blocks/wake | 0.21 | 0.17 |
+| offset/ss_cold_temp_-40_sample_1 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_10 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_11 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_12 | 0.07 | 0.05 |
+| offset/ss_cold_temp_-40_sample_13 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_14 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_15 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_16 | 0.08 | 0.06 |
+| offset/ss_cold_temp_-40_sample_17 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_18 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_19 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_2 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_20 | 0.07 | 0.07 |
+| offset/ss_cold_temp_-40_sample_21 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_22 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_23 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_24 | 0.07 | 0.05 |
+| offset/ss_cold_temp_-40_sample_25 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_26 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_27 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_28 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_29 | 0.08 | 0.07 |
+| offset/ss_cold_temp_-40_sample_3 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_30 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_4 | 0.07 | 0.05 |
+| offset/ss_cold_temp_-40_sample_5 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_6 | 0.06 | 0.05 |
+| offset/ss_cold_temp_-40_sample_7 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_8 | 0.07 | 0.06 |
+| offset/ss_cold_temp_-40_sample_9 | 0.07 | 0.06 |
+| offset/ss_cold_temp_125_sample_1 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_10 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_11 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_12 | 0.04 | 0.03 |
+| offset/ss_cold_temp_125_sample_13 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_14 | 0.04 | 0.03 |
+| offset/ss_cold_temp_125_sample_15 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_16 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_17 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_18 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_19 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_2 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_20 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_21 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_22 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_23 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_24 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_25 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_26 | 0.05 | 0.05 |
+| offset/ss_cold_temp_125_sample_27 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_28 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_29 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_3 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_30 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_4 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_5 | 0.04 | 0.03 |
+| offset/ss_cold_temp_125_sample_6 | 0.04 | 0.04 |
+| offset/ss_cold_temp_125_sample_7 | 0.05 | 0.04 |
+| offset/ss_cold_temp_125_sample_8 | 0.04 | 0.03 |
+| offset/ss_cold_temp_125_sample_9 | 0.04 | 0.04 |
+| pd/ff_hot | 6.47 | 5.84 |
+| seq_check/ff_hot | 3.08 | 3.00 |
+| seq_check/ss_cold | 4.24 | 3.88 |
+| seq_check/tt | 3.81 | 3.44 |
+| wake/ff_hot | 19.09 | 17.45 |
+| wake/ss_cold | 21.56 | 19.01 |
+| wake/tt | 20.12 | 17.69 |
+
+Summed ngspice user CPU: 222.2 min in baudwake's spec runs and 1.9 min in int1's (224.1 min), and
+35.4 min read in the planted faults' runs (bias_kick_in_pd 3.4, dac1_bypass_on 30.0,
+ota1_miller_cap_unit 2.0), where one run of each is unread and seq_ready_early runs in Icarus. The
+model bench took 37.3 min against 9.3 in run P, for its edge runs of about 9 min of CPU a corner,
+and the model bench's runs in the planted fault dac1_bypass_on 30.0 min against 6.1.

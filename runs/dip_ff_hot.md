@@ -30,3 +30,6 @@ bias_ok was back 19 ns after the supply. The latch in the bias then restarted DA
 DAC1 ended the run within 0.069 % of its level before the dip, where the bias block of 4d8e7ba left
 it 75 % low after the same dip on the bias bench (runs/bias_dac1_dip.md). The post script compares
 dout with the DAC drive q over the judged bits and found no difference.
+
+The restart latch is backed out of the product since this run (signoff/pending, dac1-dip-restart),
+so DAC1's figure here is that of the latch, not of the bias in main.

@@ -35,3 +35,6 @@ back within 0.04 mV. The bypass control (filter_on) is not saved in this deck, s
 DAC1's timer is seen here only through ng following iref after the dip.
 
 The dout register matched the DAC drive q in all 512 judged bits.
+
+The restart latch in the bias of this run is backed out of the product since (signoff/pending,
+dac1-dip-restart), so DAC1's figure here is that of the latch, not of the bias in main.
