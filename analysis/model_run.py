@@ -109,8 +109,8 @@ Xcmp vdd 0 0 out2p out2n cq cqb cqd pd pdb cmp
 Cw2p out2p 0 40f
 Cw2n out2n 0 40f
 
-* The servos hold every integrator node near vcm, so the DC solution starts there. Left to its own
-* stepping, the solver settled on a railed first integrator at ff_hot, with no loop gain left.
+* The servos hold every integrator node near vcm, so the DC solution starts there. With a restart
+* latch in the bias, the solver's own stepping settled on a railed first integrator at ff_hot.
 .nodeset v(out1p)={half} v(out1n)={half} v(sum1p)={half} v(sum1n)={half}
 .nodeset v(out2p)={half} v(out2n)={half} v(sum2p)={half} v(sum2n)={half}
 
