@@ -305,8 +305,9 @@ signoff/pending.
      - rows dac1_edge (at most 0.01 %) and dac2_edge (at most 0.1 %) at every corner, read from the
        model bench's edge run; runs/dac_edge.md (run E: DAC1 at most 0.0002 %, DAC2 at most
        0.0014 %); the model's edge term in tests/test_model_run.py; make linearity on the mended
-       loop (runs/linearity_tt.md); the transistor sine run at tt (runs/sine_tt.md, on the old
-       comparator only, see signoff/pending)
+       loop (runs/linearity_tt.md); the transistor sine run at tt on the old comparator (run S1,
+       runs/sine_tt.md: 74.3 dB, HD2 -77.4 dBc, of which the edge charge explains about 3 dB), not
+       yet on the mended one (signoff/pending, sine-mended and model-even-order)
    * - R16
      - mid_scale cannot see an even-order error that breaks the specification.
      - serious

@@ -62,16 +62,18 @@ def main():
 
     if not args.name.isidentifier():
         raise RecordError(f"the run name must be a plain identifier, not {args.name!r}")
-    folder = os.path.join(args.run_dir, "model")
-    source = os.path.join(folder, "params_model.txt" if args.noise else "params_model_quiet.txt")
+    source = os.path.join(args.run_dir, "model", "params_model.txt" if args.noise else "params_model_quiet.txt")
     params, lines = read_parameters(source)
     edges = {name: value / 100 for name, value in zip(EDGE_NAMES, args.edges)}
     for name, value in edges.items():
         if abs(value) > 0.5:
             raise RecordError(f"{name} of {100 * value:g} % is beyond half a full-scale clock")
-    path = os.path.join(folder, f"params_{args.name}.txt")
-    if os.path.exists(path):
-        raise RecordError(f"{path} exists; choose another run name")
+    # a folder of its own, so the model is compiled from this tree and not reused from the run's
+    folder = os.path.join(args.run_dir, "model", args.name)
+    if os.path.exists(folder):
+        raise RecordError(f"{folder} exists; choose another run name")
+    os.makedirs(folder)
+    path = os.path.join(folder, "params.txt")
     with open(path, "w") as handle:
         handle.write("\n".join(with_edges(lines, edges, f"edge terms set by scripts/sine_model.py from {source}")) + "\n")
 

@@ -54,6 +54,6 @@ def test_a_missing_run_and_a_reused_name_are_refused(tmp_path):
     assert result.returncode != 0 and "cannot read" in result.stderr
     os.makedirs(tmp_path / "model")
     write_parameters(str(tmp_path / "model" / "params_model_quiet.txt"), IDEAL, "test")
-    (tmp_path / "model" / "params_plain.txt").write_text("# earlier\n")
+    os.makedirs(tmp_path / "model" / "plain")
     result = run(tmp_path, "plain", ["0", "0", "0", "0"])
     assert result.returncode != 0 and "exists" in result.stderr

@@ -99,6 +99,9 @@ The runs:
   ugf1_drawn listed in signoff/pending) and `signoff run signoff/baudwake.toml` (SIGNOFF PASS, 34
   of 34 spec items and the four planted faults passed), 3669 s in all, beside the transistor sine
   run (runs/ci_times.md).
+- **S1**: `make sine` at tt on commit a0cd39a (the comparator before its mend), the whole modulator
+  on transistors with a -6 dBFS sine for 8192 clocks beside the model and the ideal loop, and the
+  model re-run with the old comparator's edge charges by scripts/sine_model.py, runs/sine_tt.md.
 - **E**: the dac_edge bench at tt, ss_cold and ff_hot on the old comparator (A2) and on the mended
   one (E), runs/dac_edge.md; the comparator bench on both, runs/cmp_outputs.md.
 - **H2**: the comparator's power-down header, its size, the cmp bench, pd and pd_parts at ff_hot and
@@ -160,7 +163,7 @@ the comparator's drive does to the DACs; after the mend that charge's even part 
 comparator (run T2) had an even-order term of 4.4 standard errors, about -76 dBc of HD2 at -6 dBFS.
 On the mended comparator (run T3) its nine densities scatter four times more than the window's own
 error, so it bounds HD2 only, under about -62 dBc, and the transistor sine run on the mended loop,
-which would read the even order, is not made (signoff/pending, linearity-hd2 and sine-mended). Run Q
+which would read the even order, is not made (signoff/pending, linearity-hd2 and sine-mended). On the old comparator the transistor sine run reads 74.3 dB of SNDR and -77.4 dBc of HD2 at tt (run S1), and the model with that comparator's edge charges 78.6 dB and -82.5 dBc, so the transistor loop has a further even-order error that the model lacks (signoff/pending, model-even-order). Run Q
 also met the rows of our own: cmp_resolve 9.52 ns worst (ss_cold), cmp_edge_spread 0.8 ps,
 ready_count 92, rst_int_in_pd, cmp_clock_in_pd, vcm_in_pd, mid_scale, pd_input_current, the dip
 rows and seq_start_states. The pd bench reads 1.070 uA at each of -0.8, 0 and +0.8 V, 1.070 from

@@ -82,6 +82,7 @@ same corner. A figure at one corner only is taken where the specification sets i
 | SNDR, -6 dBFS sine of the corner's full scale, 20 kHz band | at least 78 | 80.77 | 81.43 | 79.55 | dB | model with each DAC's edge charge, noise estimated from .noise || Q |
 | SNR, the same record | | 81.12 | 81.74 | 79.88 | dB | model || Q |
 | largest harmonic, the same record | | -93.7 | -97.7 | -93.5 | dBc | model, with each OTA's loaded gain against swing from its loop block run (runs/model_gain_swing.md) || Q |
+| SNDR, -6 dBFS sine, 8192 clocks, transistors, comparator before its mend | | 74.3 | | | dB | transistors, extracted int1, co-simulated sequencer; HD2 -77.4 dBc | S1 |
 | second harmonic at -6 dBFS, from a cubic fitted to the DC transfer | | under -61.8 | | | dBc | transistors, extracted int1, nine levels to ±0.7 V, a bound: c2 is 2.2 standard errors of the run's scatter | T3 |
 | third harmonic at -6 dBFS, from the same fit | | under -69.7 | | | dBc | transistors, a bound: c3 is 1.0 standard error | T3 |
 | INL against the best line, nine levels to ±0.7 V | | 0.128 | | | % FS | transistors, extracted int1 | T3 |

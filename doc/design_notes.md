@@ -595,3 +595,12 @@ The runs are the sequencer's benches (seq_tb, seq_check), the bias bench on the 
   until a restart that keeps these operating points is built (signoff/pending, dac1-dip-restart),
   the loop deck keeps its nodesets on the integrator nodes, and its crossover search now stops at
   the sweep's first point and reports a missing crossover, which fails the run at once.
+- **The transistor sine run misses 78 dB on the old comparator.** make sine at tt on the comparator
+  before its mend read 74.3 dB of SNDR with HD2 at -77.4 dBc, 8.3 dB under the model that lacked
+  the edge charge (runs/sine_tt.md). The same model with that comparator's measured edge charges
+  reads 78.6 dB and -82.5 dBc, so the edge charge is about 3 dB of the gap and a further even-order
+  error of about 5 dB of HD2 remains, which no block run measures yet (signoff/pending,
+  model-even-order). The run on the mended comparator is the next measurement.
+- **A model run reused an older build.** scripts/sine_model.py first wrote into the sine run's own
+  model folder, where run_model found the model compiled by that run, without the edge terms, and
+  stopped on the unknown parameter. Each of its runs now has a folder of its own.
