@@ -865,6 +865,28 @@ def write_parameters(path, params, source):
                 handle.write(f"gain{n}_swing_{index} {swing:.9g}\ngain{n}_db_{index} {gain:.9g}\n")
 
 
+def read_parameters(path):
+    """The model's parameter file: `name value` lines in SI units, # comments."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    params = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        try:
+            name, value = fields
+            params[name] = float(value)
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: expected 'name value', got {line.strip()[:60]!r}") from error
+    if not params:
+        raise ModelError(f"{path}: no parameters")
+    return params
+
+
 def block_runs(env, folder=None, limit=MAX_NGSPICE, edge=True):
     """Run the block decks in `folder` (default $SIGNOFF_DIR/blocks) and return the parameters.
 

@@ -169,9 +169,8 @@ module seq_tb;
         en = level;
     endtask
 
-    task automatic drop_bias_ok();
-        @(posedge clk);
-        #(EN_DELAY);
+    // bias_ok forced low for DROP_CLOCKS clocks from now, and released
+    task automatic hold_bias_ok_low();
         force dut.sequencer.bias_ok = 1'b0;
         bias_lost = 1'b1;
         lost_edges = 0;
@@ -181,6 +180,12 @@ module seq_tb;
         if (dut.sequencer.bias_ok !== 1'b1) fail("bias_ok did not return after its release");
         bias_lost = 1'b0;
         lost_edges = -1;
+    endtask
+
+    task automatic drop_bias_ok();
+        @(posedge clk);
+        #(EN_DELAY);
+        hold_bias_ok_low();
         return_edges = 0;
         repeat (READY_CLOCKS + 20) @(posedge clk);
         return_edges = -1;
@@ -191,15 +196,7 @@ module seq_tb;
         late_start = 1'b1;
         @(posedge dut.sequencer.bias_good);
         #(EN_DELAY);
-        force dut.sequencer.bias_ok = 1'b0;
-        bias_lost = 1'b1;
-        lost_edges = 0;
-        repeat (DROP_CLOCKS) @(posedge clk);
-        #(EN_DELAY);
-        release dut.sequencer.bias_ok;
-        if (dut.sequencer.bias_ok !== 1'b1) fail("bias_ok did not return after its release");
-        bias_lost = 1'b0;
-        lost_edges = -1;
+        hold_bias_ok_low();
         good_edges = -1;
     endtask
 

@@ -13,7 +13,7 @@ sys.path.insert(0, ROOT)
 
 from analysis.bitstream import (CLOCK_PERIOD as PERIOD, DENSITY_CLOCKS, FIRST_EDGE, FULL_SCALE_V, RecordError,
                                 crossing_time, density, read_wrdata, valid_bits)
-from analysis.model_run import full_scale, run_model
+from analysis.model_run import full_scale, read_parameters, run_model
 from analysis.spectrum import BAND_HZ, CLOCK_HZ, analyse_bits, power_spectrum, tone_frequency
 
 PLOTS = ("spectrum", "sndr", "wake", "density", "layout", "inl")
@@ -82,28 +82,6 @@ def worst(runs):
     if not runs:
         raise PlotError("no model runs to pick the worst corner from")
     return min(runs, key=lambda run: run["result"].sndr_db)
-
-
-def read_parameters(path):
-    """The model's parameter file: `name value` lines in SI units, # comments."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error}") from error
-    params = {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        try:
-            name, value = fields
-            params[name] = float(value)
-        except ValueError as error:
-            raise PlotError(f"{path}:{number}: expected 'name value', got {line.strip()[:60]!r}") from error
-    if not params:
-        raise PlotError(f"{path}: no parameters")
-    return params
 
 
 def params_title(path):

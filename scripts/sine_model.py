@@ -16,33 +16,12 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from analysis.bitstream import RecordError
-from analysis.model_run import full_scale, run_model
+from analysis.model_run import full_scale, read_parameters, run_model
 from analysis.spectrum import analyse_bits, tone_frequency
 from sine import CLOCKS, LEVEL_DBFS, SEED, print_result
 
 EDGE_NAMES = ("dac1_edge_rise", "dac1_edge_fall", "dac2_edge_rise", "dac2_edge_fall")
 
-
-def read_parameters(path):
-    """{name: value} and the file's lines, from a parameter file that write_parameters wrote."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from error
-    values = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            name, value = fields[0], float(fields[1])
-        except (IndexError, ValueError) as error:
-            raise RecordError(f"{path}:{number}: not a 'name value' line: {line!r}") from error
-        if len(fields) != 2:
-            raise RecordError(f"{path}:{number}: not a 'name value' line: {line!r}")
-        values[name] = value
-    return values, lines
 
 
 def with_edges(lines, edges, note):
@@ -63,7 +42,9 @@ def main():
     if not args.name.isidentifier():
         raise RecordError(f"the run name must be a plain identifier, not {args.name!r}")
     source = os.path.join(args.run_dir, "model", "params_model.txt" if args.noise else "params_model_quiet.txt")
-    params, lines = read_parameters(source)
+    params = read_parameters(source)
+    with open(source) as handle:
+        lines = handle.read().splitlines()
     edges = {name: value / 100 for name, value in zip(EDGE_NAMES, args.edges)}
     for name, value in edges.items():
         if abs(value) > 0.5:

@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "tests"))
 
 from analysis.bitstream import RecordError
 from analysis.model_run import write_parameters
-from sine_model import read_parameters, with_edges
+from analysis.model_run import read_parameters
+from sine_model import with_edges
 from test_model_run import IDEAL
 
 SCRIPT = os.path.join(ROOT, "scripts", "sine_model.py")
